@@ -6,13 +6,14 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build
 PYTHON ?= python3
 NGSPICE := ngspice -b
 
-.PHONY: all build typical sizing test unit signoff clean
+.PHONY: all build typical sizing test unit signoff clean offset-spread
 
 all: build typical
 
-build: sizing sequencer-cosim
+build: sizing sequencer-cosim layout
 
 include mk/sequencer.mk
+include mk/layout.mk
 
 # kit start-up file for decks run by hand
 build/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
@@ -52,3 +53,7 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# untrimmed offset over 50 mismatch samples at tt, outside CI
+offset-spread: build
+	signoff sim signoff/sutiva.toml trim --corner tt --samples 50 --at temp=27 --at vdd=3.3 --out build/offset_spread

@@ -39,7 +39,7 @@ iac 0 d dc 0 ac 0
 * followers, with ammeters on the n link and at out
 xfollow_p vdd_p 0 d n_p nbias pbias pd en follower_p
 vcascode_p n_p n_n 0
-xfollow_n vdd_n 0 n_n out nbias pbias pcas pd en follower_n
+xfollow_n vdd_n 0 n_n out nbias pbias pcas pd pd en follower_n
 vcascode_n load out 0
 
 * load returned to VLOAD

@@ -8,10 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-# Operating points and step windows of the follow deck, which writes one file a point.
-# Each file holds time, the follower_p cascode current and the current into out.
+# Operating points and step windows of the follow decks, which write one file a point.
+# Each file holds time, then one current for each follower the deck drives: the
+# follower_p cascode current and the current into out, in that order.
 POINTS = ("2400", "5600")
-COLUMNS = 3
+FOLLOWERS = ("p", "n")
 WINDOWS = ((1e-6, 3e-6), (3e-6, 5e-6))
 TAIL = 0.1
 SETTLED = 50
@@ -71,7 +72,7 @@ def worst(cases):
     return name, cases[name]
 
 
-def read_waveforms(path):
+def read_waveforms(path, columns=1 + len(FOLLOWERS)):
     """Columns of a wrdata file with one time scale and a header line."""
     path = Path(path)
     if not path.is_file():
@@ -81,8 +82,8 @@ def read_waveforms(path):
         raise ValueError(f"{path}: no header line starting with time")
     rows = []
     for number, words in enumerate(lines[1:], start=2):
-        if len(words) != COLUMNS:
-            raise ValueError(f"{path}:{number}: {len(words)} columns, expected {COLUMNS}")
+        if len(words) != columns:
+            raise ValueError(f"{path}:{number}: {len(words)} columns, expected {columns}")
         try:
             rows.append([float(word) for word in words])
         except ValueError as error:
@@ -92,13 +93,15 @@ def read_waveforms(path):
     return np.array(rows).T
 
 
-def measure(folder):
-    """Overshoot of both followers, both step directions and both operating points."""
+def measure(folder, followers=FOLLOWERS):
+    """Overshoot of the given followers, both step directions and both operating points."""
+    if not followers or any(follower not in FOLLOWERS for follower in followers):
+        raise ValueError(f"followers must be some of {FOLLOWERS}, not {followers}")
     cases = {}
     for point in POINTS:
-        time, cascode_p, port_n = read_waveforms(Path(folder) / f"follow_{point}.dat")
+        time, *signals = read_waveforms(Path(folder) / f"follow_{point}.dat", 1 + len(followers))
         print(f"overshoot: read {len(time)} samples at {point} nA", file=sys.stderr)
-        for follower, signal in (("p", cascode_p), ("n", port_n)):
+        for follower, signal in zip(followers, signals):
             for start, stop in WINDOWS:
                 before, final, _ = step_levels(time, signal, start, stop)
                 direction = "up" if final > before else "down"
@@ -113,11 +116,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder of the follow deck (default: $SIGNOFF_DIR)")
+    parser.add_argument("--followers", nargs="+", default=list(FOLLOWERS), choices=FOLLOWERS,
+                        help="followers whose currents the deck wrote, in column order")
     arguments = parser.parse_args()
     if not arguments.folder:
         parser.error("no run folder given and SIGNOFF_DIR is not set")
 
-    cases = measure(arguments.folder)
+    cases = measure(arguments.folder, tuple(arguments.followers))
     for name, value in cases.items():
         print(f"{name} = {value:.3f}")
     name, value = worst(cases)

@@ -87,6 +87,21 @@ def wakes(time, enable, valid, out, load, logic_volts):
     return found
 
 
+def excursions(out, load):
+    """Largest excursion of out above and below its load level over the whole run, in volts.
+
+    Each is a magnitude in its own direction, so an output that never rises above
+    the load level reads 0 above.
+    """
+    out, load = np.asarray(out, float), np.asarray(load, float)
+    if out.shape != load.shape or out.size == 0:
+        raise ValueError("out and its load level must be non-empty and of equal length")
+    if not (np.all(np.isfinite(out)) and np.all(np.isfinite(load))):
+        raise ValueError("a sample is not finite")
+    difference = out - load
+    return max(0.0, float(np.max(difference))), max(0.0, float(np.max(-difference)))
+
+
 def read_case(path):
     path = Path(path)
     if not path.is_file():
@@ -113,7 +128,8 @@ def main(argv=None):
     if not listing.is_file():
         raise FileNotFoundError(f"{listing}: no list of wake-ups")
     cases = [line.strip() for line in listing.read_text().split("\n") if line.strip()]
-    found = wakes(*read_case(folder / "wake"), arguments.logic)
+    time, enable, valid, out, load = read_case(folder / "wake")
+    found = wakes(time, enable, valid, out, load, arguments.logic)
     if len(found) != len(cases):
         raise ValueError(f"{len(found)} wake-ups in the waveform, but {len(cases)} named in {listing}")
 
@@ -123,6 +139,11 @@ def main(argv=None):
         print(f"t_wake_us = {flag * 1e6:.4f}")
         print(f"t_settle_us = {steady * 1e6:.4f}")
         print(f"valid_margin_us = {margin * 1e6:.4f}")
+
+    # Hold out near vload through every wake-up and power-down
+    above, below = excursions(out, load)
+    print(f"out_above_vload_mv = {above * 1e3:.3f}")
+    print(f"out_below_vload_mv = {below * 1e3:.3f}")
     return 0
 
 

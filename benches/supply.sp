@@ -84,7 +84,9 @@ foreach case 0 1 2
     alterparam ramp=0
   end
   reset
-  tran 10n 40u
+  * Cap the step at 5 ns. With longer steps the run stopped at ss, -20 C with
+  * 'timestep too small' where the forced shifters are released together.
+  tran 10n 40u 0 5n
 
   * A run that stopped early, or a drop that was never seen, fails the check.
   let finish = time[length(time) - 1]

@@ -51,6 +51,13 @@ def magnitude_na(offset):
     return abs(offset) * 1e9
 
 
+def signed_na(offset):
+    """An offset in nA with its sign kept, for the spread over mismatch samples."""
+    if not math.isfinite(offset):
+        raise ValueError(f"offset {offset} is not a number")
+    return offset * 1e9
+
+
 def choose(measure):
     """(code, offsets by code) from at most four calls of measure(code) -> offset in A."""
     offsets = {0: measure(0)}
@@ -206,6 +213,7 @@ def main():
     print(f"trim_code = {code}")
     print(f"choice_points = {len(offsets) + 1}")
     print(f"offset_untrimmed_na = {magnitude_na(untrimmed):.4f}")
+    print(f"offset_code0_na = {signed_na(untrimmed):.4f}")
     print(f"offset_na = {magnitude_na(final):.4f}")
     return 0
 

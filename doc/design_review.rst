@@ -146,3 +146,110 @@ Second review of the plan
      - ``tests/test_trim.py`` prints -150 nA as 150 nA and tests the search
        with offsets of both signs. The model is not built yet and is listed
        as open.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The untrimmed offset spread with a sigma of about 190 nA over 50
+       samples at tt and reached 427 nA in CI, so the 575 nA trim range
+       covered only about 3 sigma.
+     - The units that set the ratio of the PMOS and NMOS chains grew at the
+       same W/L (nbias unit 2 um by 8 um, pbias unit 3 um by 6 um), each a
+       separate instance, and the pbias line is fed at 10 uA. The sigma is
+       71 nA over 50 samples at tt on the schematic.
+     - Row ``untrimmed_offset_spread`` (sigma of ``trim.offset_code0_na``
+       at most 120 nA over the twelve samples of CI). ``make
+       offset-spread`` runs 50 samples at tt outside CI.
+   * - F2
+     - moderate
+     - The trim step was 38.3 nA and the full scale 575 nA.
+     - The DAC's trunk is 1.42 squares, which centres the step on 40 nA.
+     - Row ``trim_step`` (36 to 44 nA) at every corner.
+   * - F3
+     - serious
+     - At the release of pd_out, out jumped to 2.2 V at tt and 2.4 V at
+       ss, -20 C for about 100 ns, because the source at out conducted
+       before the follower_n cascode gate had ramped up.
+     - follower_n runs from pd_in, and pd_out steers both output currents
+       below their cascodes, to out or to a rail. The DAC is released with
+       pd_in and parks its current while powered down. Weak keepers hold
+       the unused dump nodes, and half-size shorted devices cancel the
+       gate feedthrough of the steering switches.
+     - Rows ``out_above_vload`` (at most 100 mV) and ``out_below_vload``
+       (at most 400 mV) on ``wake`` at every corner, through three
+       wake-ups and three power-downs. ``valid_after_settling`` and
+       ``wake_time`` still hold.
+   * - F4
+     - moderate
+     - bias, level_shifter and trim_dac carried no estimated wire loads on
+       their inner nets.
+     - The kit's cparasitic on the gate lines inside bias, the detector's
+       tap and sense, the DAC's inner nodes and the shifter's latch nodes.
+     - Every row at every corner, ``supply_sequencing`` for the detector.
+
+Review of the layout, model and datasheet plan
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - A model that took the boosted input as a two-pole section damped by
+       the loop's phase margin gave 2.7 MHz where the transistors give
+       8.9 MHz at tt with 2 pF. The input's current division has a zero
+       at A1's unity-gain frequency and a damping of about 0.68.
+     - The model evaluates the current division with A1(s) as measured on
+       the block, in cascade with the follower and load poles. gm12 and A1
+       are measured from small-signal runs, since an extracted netlist has
+       no operating-point probes.
+     - Open: covered by the model's work (``model_bandwidth`` at every
+       corner and the model's known-answer tests). The model is not built
+       yet.
+   * - L2
+     - serious
+     - Once input_stage is drawn, a fault that patches only its schematic
+       no longer reaches the simulation, which uses the extracted netlist.
+     - A fault in a drawn cell patches the schematic and the layout script
+       alike and rebuilds the layout (``build = "make layout"``). The A1
+       fault now swaps the drains of the pair in both.
+     - The faults check of ``signoff/sutiva.toml``.
+   * - L3
+     - serious
+     - The model re-fits its parameters from the blocks, so a slip in a
+       block moves the model with it and ``model_bandwidth`` can't catch
+       it.
+     - The planted fault that must move a model figure is caught by an own
+       row on one of the model's own figures with a design-target limit.
+     - Open: covered by the model's work and its planted fault. Not built
+       yet.
+   * - L4
+     - moderate
+     - The kit's KLayout LVS deck is not run.
+     - Not adopted. signoff's lvs check makes the match with Magic and
+       netgen, and the project runs no second copy of a check that signoff
+       makes. The README lists the deck as not run.
+     - The README's list of what is not built.
+   * - L5
+     - moderate
+     - The undrawn blocks carried no estimated wire loads on their inner
+       nets.
+     - As F4.
+     - As F4.

@@ -4,23 +4,41 @@
 
 * reference diode behind its switch
 xref_on iref en nbias vss sg13_hv_nmos w=2u l=0.5u          ; series switch, a few mV at 1 uA
-xref nbias nbias vss vss sg13_hv_nmos w=1u l=4u             ; the nbias unit, 1 uA
+xref nbias nbias vss vss sg13_hv_nmos w=2u l=8u             ; the nbias unit, 1 uA, area for the chain match
 
-* pbias line
-xpfeed feed nbias vss vss sg13_hv_nmos w=5u l=4u ng=5       ; five nbias units, 5 uA
-xpcascode pbias ncas feed vss sg13_hv_nmos w=5u l=4u ng=5   ; same density as the units, so the feed VDS follows nbias
-xpdiode pbias pbias vdd vdd sg13_hv_pmos w=10u l=4u ng=5    ; gm/ID 5 at 5 uA, strong inversion for low noise
+* pbias line, fed at 10 uA
+xpfeed1 feed nbias vss vss sg13_hv_nmos w=2u l=8u        ; nbias unit; its error moves all 15 uA of PMOS sources
+xpfeed2 feed nbias vss vss sg13_hv_nmos w=2u l=8u        ; nbias unit
+xpfeed3 feed nbias vss vss sg13_hv_nmos w=2u l=8u        ; nbias unit
+xpfeed4 feed nbias vss vss sg13_hv_nmos w=2u l=8u        ; nbias unit
+xpfeed5 feed nbias vss vss sg13_hv_nmos w=2u l=8u        ; nbias unit
+xpfeed6 feed nbias vss vss sg13_hv_nmos w=2u l=8u        ; nbias unit
+xpfeed7 feed nbias vss vss sg13_hv_nmos w=2u l=8u        ; nbias unit
+xpfeed8 feed nbias vss vss sg13_hv_nmos w=2u l=8u        ; nbias unit
+xpfeed9 feed nbias vss vss sg13_hv_nmos w=2u l=8u        ; nbias unit
+xpfeed10 feed nbias vss vss sg13_hv_nmos w=2u l=8u       ; nbias unit
+xpcascode pbias ncas feed vss sg13_hv_nmos w=10u l=4u ng=5  ; same density as the units, so the feed VDS follows nbias; short for a fast start
+xpdiode1 pbias pbias vdd vdd sg13_hv_pmos w=3u l=6u      ; pbias unit, gm/ID 5, strong inversion for low noise
+xpdiode2 pbias pbias vdd vdd sg13_hv_pmos w=3u l=6u      ; pbias unit
+xpdiode3 pbias pbias vdd vdd sg13_hv_pmos w=3u l=6u      ; pbias unit
+xpdiode4 pbias pbias vdd vdd sg13_hv_pmos w=3u l=6u      ; pbias unit
+xpdiode5 pbias pbias vdd vdd sg13_hv_pmos w=3u l=6u      ; pbias unit
+xpdiode6 pbias pbias vdd vdd sg13_hv_pmos w=3u l=6u      ; pbias unit
+xpdiode7 pbias pbias vdd vdd sg13_hv_pmos w=3u l=6u      ; pbias unit
+xpdiode8 pbias pbias vdd vdd sg13_hv_pmos w=3u l=6u      ; pbias unit
+xpdiode9 pbias pbias vdd vdd sg13_hv_pmos w=3u l=6u      ; pbias unit
+xpdiode10 pbias pbias vdd vdd sg13_hv_pmos w=3u l=6u     ; pbias unit
 
 * pcas line
-xcfeed pcas nbias vss vss sg13_hv_nmos w=1u l=4u            ; one nbias unit, 1 uA
+xcfeed pcas nbias vss vss sg13_hv_nmos w=2u l=8u            ; nbias unit, 1 uA
 xcdiode pcas pcas vdd vdd sg13_hv_pmos w=0.7u l=10u         ; deep strong inversion, leaves the out source 0.54 to 0.67 V
 
 * Bias the feed cascode two diode drops up, from a copy of the pcas branch.
 * An unmatched feed VDS would put every PMOS source about 3% above the NMOS
 * sinks, and the chains carry 15 uA each, so that alone is over 400 nA of offset.
 xnsource ncas pcas vdd vdd sg13_hv_pmos w=0.7u l=10u        ; copy of the pcas diode, about 1 uA
-xndiode1 ncas ncas ndiode vss sg13_hv_nmos w=1u l=4u        ; nbias unit
-xndiode2 ndiode ndiode vss vss sg13_hv_nmos w=1u l=4u       ; nbias unit
+xndiode1 ncas ncas ndiode vss sg13_hv_nmos w=2u l=8u        ; nbias unit
+xndiode2 ndiode ndiode vss vss sg13_hv_nmos w=2u l=8u       ; nbias unit
 
 * power-down pulls
 xn_off nbias pd vss vss sg13_hv_nmos w=1u l=0.5u            ; short, no DC current when on
@@ -57,5 +75,16 @@ xinv_p senseb sense vdd vdd sg13_hv_pmos w=0.3u l=4u        ; long, leaks little
 xinv_n senseb sense vss vss sg13_hv_nmos w=0.3u l=1u        ; small load on sense
 xdrive_p force senseb vdd vdd sg13_hv_pmos w=1u l=0.5u      ; drives eight shifter gates and the force wire
 xdrive_n force senseb vss vss sg13_hv_nmos w=2u l=0.5u      ; pulls force low firmly once vddl is present
+
+* estimated wire loads
+xw_nbias nbias vss cparasitic c=10f    ; unit rows of the reference and the feed
+xw_pbias pbias vdd cparasitic c=10f    ; diode row
+xw_pcas pcas vdd cparasitic c=5f
+xw_feed feed vss cparasitic c=5f
+xw_ncas ncas vss cparasitic c=5f
+xw_ndiode ndiode vss cparasitic c=2f
+xw_tap tap vss cparasitic c=10f        ; along the 70 um diode stack
+xw_sense sense vss cparasitic c=5f     ; top of the sense stack only
+xw_senseb senseb vss cparasitic c=3f
 
 .ends bias

@@ -32,4 +32,10 @@ xy_n y latb vss vss sg13_hv_nmos w=0.5u l=0.5u            ; minimum, balanced ed
 xyb_p yb lat vdd vdd sg13_hv_pmos w=1u l=0.5u             ; matched to xy_p
 xyb_n yb lat vss vss sg13_hv_nmos w=0.5u l=0.5u           ; matched to xy_n
 
+* estimated wire loads
+xw_ab ab vss cparasitic c=2f
+xw_free free vss cparasitic c=2f
+xw_lat lat vss cparasitic c=2f
+xw_latb latb vss cparasitic c=2f
+
 .ends level_shifter

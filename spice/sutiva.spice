@@ -25,8 +25,8 @@ xbias vdd vss vddl iref pd_bias_h en_bias_h nbias pbias pcas force bias
 * signal path
 xinput vdd vss in ins vref d nbias pbias pd_in_h en_in_h input_stage
 xfollow_p vdd vss d n nbias pbias pd_in_h en_in_h follower_p
-xfollow_n vdd vss n out nbias pbias pcas pd_out_h en_out_h follower_n
-xtrim vdd vss in sign_h sign_hb mag3_h mag3_hb mag2_h mag2_hb mag1_h mag1_hb mag0_h mag0_hb nbias pbias pd_out_h en_out_h trim_dac
+xfollow_n vdd vss n out nbias pbias pcas pd_in_h pd_out_h en_out_h follower_n
+xtrim vdd vss in sign_h sign_hb mag3_h mag3_hb mag2_h mag2_hb mag1_h mag1_hb mag0_h mag0_hb nbias pbias pd_in_h en_in_h trim_dac
 
 * estimated wire loads between blocks
 xw_in in vss cparasitic c=20f

@@ -123,3 +123,30 @@ def test_garbled_file_raises():
     print("checking that a cut-off row fails")
     with pytest.raises(ValueError, match="columns"):
         overshoot.read_waveforms(CASES / "overshoot_garbled.dat")
+
+
+def test_measure_one_follower(tmp_path):
+    print("checking a run of follower_n alone")
+    rise = second_order(TIME, 0.5, 10e6) - second_order(TIME - 2e-6, 0.5, 10e6)
+    slow = first_order(TIME, 30e-9) - first_order(TIME - 2e-6, 30e-9)
+    for point, level, step in (("2400", -2.6e-6, rise), ("5600", 0.6e-6, slow)):
+        rows = np.column_stack([TIME, level + 0.2e-6 * step])
+        np.savetxt(tmp_path / f"follow_{point}.dat", rows, header="time i(vcascode_n)", comments=" ")
+    cases = overshoot.measure(tmp_path, ("n",))
+    assert sorted(cases) == ["overshoot_n_down_2400_pct", "overshoot_n_down_5600_pct",
+                             "overshoot_n_up_2400_pct", "overshoot_n_up_5600_pct"]
+    assert cases["overshoot_n_up_2400_pct"] == pytest.approx(16.3, abs=0.5)
+    assert cases["overshoot_n_down_5600_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_one_follower_against_two_columns_raises(tmp_path):
+    slow = first_order(TIME, 30e-9) - first_order(TIME - 2e-6, 30e-9)
+    write_point(tmp_path, "2400", 2.4e-6 - 0.2e-6 * slow, -2.6e-6 + 0.2e-6 * slow)
+    write_point(tmp_path, "5600", 5.6e-6 - 0.2e-6 * slow, 0.6e-6 + 0.2e-6 * slow)
+    with pytest.raises(ValueError, match="columns"):
+        overshoot.measure(tmp_path, ("p",))
+
+
+def test_unknown_follower_raises(tmp_path):
+    with pytest.raises(ValueError, match="followers"):
+        overshoot.measure(tmp_path, ("x",))

@@ -101,3 +101,36 @@ def test_missing_waveform_raises(tmp_path):
 def test_garbled_waveform_raises():
     with pytest.raises(ValueError):
         settling.read_case(CASES / "wake_garbled")
+
+
+def test_excursions_known_pulses():
+    print("checking excursions of a 60 mV pulse above and a 250 mV dip below the load")
+    time = np.linspace(0, 10e-6, 1001)
+    load = np.full_like(time, 1.6)
+    out = load + np.where((time > 2e-6) & (time < 2.1e-6), 0.06, 0.0) - np.where((time > 5e-6) & (time < 6e-6), 0.25, 0.0)
+    above, below = settling.excursions(out, load)
+    assert above == pytest.approx(0.06, abs=1e-9)
+    assert below == pytest.approx(0.25, abs=1e-9)
+
+
+def test_excursions_in_both_orders():
+    time = np.linspace(0, 1, 101)
+    load = np.full_like(time, 1.6)
+    first = load + np.where(time < 0.5, 0.09, -0.3)
+    second = load + np.where(time < 0.5, -0.3, 0.09)
+    assert settling.excursions(first, load) == pytest.approx((0.09, 0.3))
+    assert settling.excursions(second, load) == pytest.approx((0.09, 0.3))
+
+
+def test_excursions_never_above_reads_zero():
+    load = np.full(50, 1.6)
+    assert settling.excursions(load - 0.1, load) == pytest.approx((0.0, 0.1))
+
+
+def test_excursions_garbled_input_fails():
+    with pytest.raises(ValueError):
+        settling.excursions([1.6, float("nan")], [1.6, 1.6])
+    with pytest.raises(ValueError):
+        settling.excursions([1.6, 1.7], [1.6])
+    with pytest.raises(ValueError):
+        settling.excursions([], [])

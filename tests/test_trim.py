@@ -105,3 +105,11 @@ def test_solve_falls_back_to_the_smaller_shunt():
 def test_solve_raises_when_nothing_converges():
     with pytest.raises(RuntimeError, match="no operating point"):
         trim.solve(lambda shunt: False)
+
+
+def test_signed_offset_keeps_its_sign():
+    print("checking that the code-0 offset keeps its sign and scale")
+    assert trim.signed_na(-150e-9) == pytest.approx(-150.0)
+    assert trim.signed_na(75e-9) == pytest.approx(75.0)
+    with pytest.raises(ValueError):
+        trim.signed_na(math.nan)

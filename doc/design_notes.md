@@ -46,4 +46,32 @@ The next run lost the same sample at 3.6 V with both shunts. The final measureme
 
 ## Untrimmed offset above its budget
 
-In the whole CI run, the offset at code 0 (27 C, 3.3 V) reached 427 nA and averaged 215 nA over the 324 mismatch runs, and 126 runs were above the design budget of 230 nA for the untrimmed offset. After trim the worst run was 62.1 nA at ff, 85 C, 3.0 V (sample 7), inside the 80 nA row. The spread comes from the ratio of the PMOS and NMOS mirror chains, each carrying 15 uA. This is not fixed yet. Larger unit sources, or a common-centroid layout that is simulated after extraction, are the next step.
+In the first whole CI run, the offset at code 0 (27 C, 3.3 V) reached 427 nA over the 324 mismatch runs, and a run of 50 samples at tt (`make offset-spread`) gave a sigma of 190 nA. Summing the threshold mismatch of each ratio device, weighted by the current it sets, accounts for all of it. The 5 uA NMOS feed of the pbias line was the largest term (about 150 nA), because its error moves all 15 uA of PMOS sources. The 10 uA sink of follower_n, the 5 uA sink at in and the pbias diode followed.
+
+The units were grown at the same W/L, so gm/ID, headroom and noise stay put. The nbias unit is now 2 um by 8 um (four times the area) and the pbias unit 3 um by 6 um (2.25 times). The pbias line is now fed at 10 uA from ten units into ten diode units, which halves the feed's share again and lowers the line's noise. Every unit is a separate instance, so each draws its own mismatch. The same 50 samples at tt then gave a sigma of 71 nA on the schematic, against the design target of 100 nA and the own row of 120 nA. Active power rose from 101 to 117 uW with the extra 5 uA of the pbias line.
+
+The feed cascode was first grown with the units (20 um by 8 um). Its gate then loaded ncas, which is charged from a 1 uA branch, and the pbias line came up 1.6 us after pd_bias in the supply testbench at ss, -20 C. It is now 10 um by 4 um, at the same current density.
+
+## Output jump at the release of pd_out
+
+When pd_out was released, the cascoded 5 uA source at out conducted at once, while the gate of the follower_n cascode, held at vss in power-down, took about 120 ns to ramp up from its 1 uA amplifier load. out rose to 2.2 V at tt for about 100 ns. follower_n now runs from the release of pd_in, and pd_out only steers both of its output currents, to out or to a rail, so the cascode gates have settled long before out is connected.
+
+The first steering pair sat between each cascode's drain and out. The two switches of a pair are driven by the two outputs of one level shifter, whose edges do not cross at the same time, so for about a nanosecond neither switch conducted. The cascode drain then rose by 1.2 V and emptied into out, 290 mV above vload. The switches now sit below the cascodes, each side with a matched dump cascode, so out only sees the drains of cascodes whose gates do not move. The largest excursion of a wake-up fell to 40 mV above vload at tt on the schematic.
+
+## Trim DAC kick at its release
+
+With the DAC released by pd_out, its selected node had risen to vdd in power-down and emptied into in at the release, and in moved by 38 mV. The selected current is now parked in the dump while powered down, and the DAC is released with pd_in, so it settles during the input stage's own step and out is still steered away.
+
+Parking removed the charge that had started the sink mirror, and a sinking code of one step (40 nA) then took 1.2 us to charge the mirror at ss, -20 C. The sink mirror went back to 1 um by 4 um devices, which are not part of the chain ratio, and the wake-up at code +1 settles with 1.1 us to spare. A preset of the mirror to nbias in power-down was tried first. It made the supply testbench stop with 'timestep too small' at ss, -20 C where the forced shifters are released, and was removed.
+
+## Floating dump nodes
+
+With the output on, the source of each dump cascode had no path but the off steering switch, so its potential was set only by leakage. The whole-chip operating point of the loop testbench at ss, -20 C then failed in every continuation method, with every node at NaN. Replacing the extracted follower_n by its schematic, or removing unrelated wire loads, made it converge again, so the solution depended on the path. Weak keepers (1 um by 10 um) now hold each unused dump node while the output is on, the NMOS one at vdd and the PMOS one at pcas, near its working level.
+
+## Excursion at power-down
+
+Enable low asserts every pd at once. At ff, 85 C, out then rose up to 180 mV above vload for a few nanoseconds. The gate edges of the switches next to the output cascodes were the cause. The drain-side switch of the 5 uA source kicked its top node up through its gate, and the PMOS cascode passed that charge into out before pd_out had steered it away. A fast clamp on the follower_n cascode gate stopped the NMOS side first. The drain-side switches of follower_n's source and sink are gone, because the steering and the gate lines already stop both currents. Each steering switch at the out side has a half-size shorted device on the opposite edge to cancel its gate feedthrough, and the clamps of the follower_n loop are weak. The largest excursion above vload is now 97 mV at ff, 85 C on the schematic, against the bound of 100 mV. Series switches on pd_in at the out side and weak gate-line pulls in bias were both tried, and both made it worse (177 and 121 mV).
+
+## Supply testbench at ss, -20 C
+
+After the estimated wire loads were added inside the level shifter (2 fF on each inner net), the supply testbench stopped with 'timestep too small' at ss, -20 C where the forced shifters are released together, from one of the three starting states. The same run passes with the transient step capped at 5 ns, which the testbench now sets. The run takes about twice as long.
