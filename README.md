@@ -22,40 +22,60 @@ Every device is an sg13_hv MOS transistor on a 3.3 V supply, and the 1.2 V contr
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), from the whole sign-off run `signoff run signoff/sutiva.toml` of CI at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). Each is the worst value over the corners where the row applies.
+The figures below come from `signoff sim` on every testbench at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). input_stage, follower_p and follower_n are simulated from their extracted layouts (capacitance only), and bias, level_shifter and trim_dac from their schematics with estimated wire loads, so every row that uses the core reads "extracted". Each figure is the worst value over the corners where the row applies. The sequencer's figures come from the previous whole CI run, since its logic has not changed.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Transimpedance, 0 to 2 uA | 99.5 to 100.5 dBOhm | 100.01 dBOhm | tt |
-| Current gain, 0 to 2 uA | 0.97 to 1.03 | 0.99998 | ss, 85 C |
-| Input resistance at DC | 10 Ohm at most | 0.385 Ohm | ss, 85 C |
-| -3 dB bandwidth with 2 pF | 1 MHz at least | 7.36 MHz | ss, 85 C |
-| Phase margin of the boosted loop, 0 to 2 pF, M12 at 4.4 and 7.6 uA | 45 deg at least | 73.1 deg | ff, 85 C |
-| Follower overshoot in the cascode currents | 15% at most | 6.2% | ff, -20 C |
-| Input noise at 100 kHz with 2 pF | 10 pA/rtHz at most | 3.87 pA/rtHz | ff, 85 C |
-| Offset after trim, 12 samples, -20 to 85 C, 3.0 to 3.6 V | 80 nA at most | 62.1 nA | ff, 85 C, 3.0 V, sample 7 |
-| Wake-up to valid at 1 uA with 2 pF, codes +15, -15 and +1 | 5 us at most | 3.85 us | every corner |
-| valid after out has settled | 0 us at least | 0.59 us | ss, -20 C |
-| Active power | 200 uW at most | 100.9 uW | tt |
-| Power-down current at 85 C (stretch) | 100 nA at most | 18.5 nA | ff, 85 C |
-| Sequencer testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus |
-| Sequencer slack with a 5% derate (setup, hold) and route violations | 0 at least, 0 | 77.9 ns, 0.108 ns, 0 | OpenROAD flow |
-| Model bandwidth against the transistors | 15% at most | not built yet | |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Transimpedance, 0 to 2 uA | 99.5 to 100.5 dBOhm | 100.01 dBOhm | tt | extracted |
+| Current gain, 0 to 2 uA | 0.97 to 1.03 | 0.99999 | ss, 85 C | extracted |
+| Input resistance at DC | 10 Ohm at most | 0.155 Ohm | ss, 85 C | extracted |
+| -3 dB bandwidth with 2 pF | 1 MHz at least | 7.33 MHz | ss, 85 C | extracted |
+| Phase margin of the boosted loop, 0 to 2 pF, M12 at 4.4 and 7.6 uA | 45 deg at least | 65.5 deg | ff, 85 C | extracted |
+| Follower overshoot in the cascode currents | 15% at most | 6.3% | ff, -20 C | extracted |
+| Input noise at 100 kHz with 2 pF | 10 pA/rtHz at most | 2.79 pA/rtHz | ff, 85 C | extracted |
+| Offset after trim, 12 samples, -20 to 85 C, 3.0 to 3.6 V | 80 nA at most | 34.6 nA | ss, 85 C, 3.6 V, sample 4 | extracted |
+| Untrimmed offset, sigma of 12 samples | 120 nA at most | 93.0 nA | ff | extracted |
+| Wake-up to valid at 1 uA with 2 pF, codes +15, -15 and +1 | 5 us at most | 3.85 us | every corner | extracted |
+| valid after out has settled | 0 us at least | 0.96 us | ff, 85 C | extracted |
+| out above vload through wake-ups and power-downs | 100 mV at most | 56 mV | ff, 85 C | extracted |
+| out below vload through wake-ups and power-downs | 400 mV at most | 281 mV | ss, -20 C | extracted |
+| Active power | 200 uW at most | 117.5 uW | tt | extracted |
+| Power-down current at 85 C (stretch) | 100 nA at most | 19.4 nA | ff, 85 C | extracted |
+| Trim step, DNL and settling | 36 to 44 nA, 0.5 LSB, 1 us | 40.15 nA, 0.043 LSB, 0.25 us | ff, 85 C and ss, 85 C | schematic |
+| Sequencer testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | logic |
+| Sequencer slack with a 5% derate (setup, hold) and route violations | 0 at least, 0 | 77.9 ns, 0.108 ns, 0 | OpenROAD flow | logic |
+| Model bandwidth against the transistors | 15% at most | not built yet | | |
 
-The untrimmed offset in the same runs reaches 427 nA (215 nA on average, 126 of 324 runs above the design budget of 230 nA). The trim still brings every run within 80 nA, but the margin depends on it, so the chain match is the first thing to improve. The power-down figure counts the vdd, vddl and iref pins in ngspice. The sequencer's own idle current is not in it yet, because d_cosim draws none. `signoff/pending` lists what is not built or not met, with its reason.
+Each drawn cell also has a configuration of kind analog of its own (`signoff/CELL.toml`), with drc (the kit's KLayout deck), lvs (Magic and netgen), pex and one row on a testbench of that cell alone at tt, ss, -20 C and ff, 85 C.
+
+| Cell | Size | Row | Limit | Worst, extracted |
+|---|---|---|---|---|
+| input_stage | 117.6 x 27.3 um | phase margin of the boosted loop with 2 pF (`boost`) | 45 deg at least | 65.8 deg, ff, 85 C |
+| follower_p | 44.4 x 20.4 um | overshoot of the cascode current (`follow_p`) | 15% at most | 6.1%, ff, 85 C |
+| follower_n | 32.4 x 34.8 um | overshoot of the output current (`follow_n`) | 15% at most | 1.0%, ff, 85 C |
+
+![Layout of the three drawn cells](doc/plots/layout.png)
+
+The offset at code 0 has a sigma of 87 nA over 50 samples at tt with the cells extracted (`make offset-spread`). The power-down figure counts the vdd, vddl and iref pins in ngspice. The sequencer's own idle current is not in it yet, because d_cosim draws none. `signoff/pending` lists what is not built or not met, with its reason.
+
+## Not built, and why
+
+- The specification's own script for LU.b and the wide-metal spacing rules is not written. signoff's drc check runs the kit's KLayout deck, which holds both rules, and the project writes no check that signoff makes.
+- The kit's KLayout LVS deck is not run. signoff's lvs check makes the match with Magic and netgen, for the same reason.
+- The Python model, its bandwidth row, the planted fault that moves a model figure, the noise testbench's list of contributors, the sequencer's idle current and the datasheet are open items in `signoff/pending`.
 
 ## Blocks
 
-The supply currents are from the follow and dac testbenches at tt, on the schematic.
+The supply currents are from the follow and dac testbenches at tt. The units that set the ratio of the PMOS and NMOS chains are one nbias unit (2 um by 8 um) and one pbias unit (3 um by 6 um), repeated as separate instances.
 
 | Block | Contents | Supply current at tt |
 |---|---|---|
-| input_stage | M12 at 5 uA with its 5 uA sink at in; A1 as a PMOS pair (M11 at ins, M10 at vref) with its mirror's diode under M11, an NMOS inverter at 3 uA, and a 0.8 pF MIM Miller capacitor with a 60 kOhm rppd nulling resistor | 5 uA in A1 |
-| follower_p | 10 uA PMOS source into d, PMOS cascode regulated by a 1 uA amplifier, 0.15 pF compensation | 11 uA |
-| follower_n | 10 uA NMOS sink at n, NMOS cascode regulated by a 1 uA amplifier, cascoded 5 uA PMOS source at out | 6 uA |
-| bias | iref diode behind its power-down switch, nbias, pbias fed at 5 uA through a cascoded feed, pcas, and the vddl-present detector | 7 uA plus iref |
+| input_stage | M12 at 5 uA with its sink of five nbias units at in; A1 as a PMOS pair (M11 at ins, M10 at vref) with its mirror's diode under M11, an NMOS inverter at 3 uA, and a 0.8 pF MIM Miller capacitor with a 60 kOhm rppd nulling resistor | 5 uA in A1 |
+| follower_p | source of ten pbias units into d, PMOS cascode regulated by a 1 uA amplifier, 0.15 pF compensation | 11 uA |
+| follower_n | sink of ten nbias units at n, NMOS cascode regulated by a 1 uA amplifier, cascoded source of five pbias units; it runs from pd_in, and pd_out steers both output currents below their cascodes to out or to a rail | 6 uA |
+| bias | iref diode behind its power-down switch, nbias, pbias fed at 10 uA through a cascoded feed, pcas, and the vddl-present detector | 12 uA plus iref |
 | level_shifter | cross-coupled 1.2 V to 3.3 V shifter with set and clear inputs for the detector, one for each control pin | none static |
-| trim_dac | sign-magnitude DAC of 15 steps of 38 nA, a PMOS unit network that is always flowing and steered to in or to a dump, with an NMOS mirror for the sinking sign | 0.57 uA |
+| trim_dac | sign-magnitude DAC of 15 steps of 40 nA, a PMOS unit network that is always flowing and steered to in or to a dump, parked in the dump while powered down, with an NMOS mirror for the sinking sign | 0.6 uA |
 
 Every device is sized from the project's own gm/ID tables (`make sizing`, plot in `doc/plots/gmid.png`), and each device line in `spice/` carries the reason for its size. `doc/design_review.rst` lists the cases that the reviews of the plan found and the testbench that covers each, and `doc/design_notes.md` the design failures met while building.
 
@@ -67,6 +87,9 @@ You need the tools of the `chip` machine: ngspice 45 with the IHP SG13G2 kit in 
 |---|---|
 | `make` | builds the gm/ID tables, the sequencer's d_cosim model and runs the main testbenches at the typical corner, printing their table |
 | `make test` | runs the tests of the project's own measurement code, then `signoff run` on every configuration in `signoff/`, printing the open items first |
+| `make layout` | draws input_stage, follower_p and follower_n into `build/gds` (also part of `make`) |
+| `make layout-plot` | redraws `doc/plots/layout.png` from those GDS files with `layout/plot.py` |
+| `make offset-spread` | runs the trim testbench on 50 mismatch samples at tt, outside CI, and prints the sigma of the offset at code 0 |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in `signoff/pending` with its reason.
 
@@ -79,7 +102,8 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | sizing | the gm/ID sweep deck and the script that writes its tables |
 | rtl, tb | the sequencer and its Icarus testbenches |
 | flow | the OpenROAD configuration of the sequencer and its script |
-| mk | make rules of the sequencer |
+| layout | one gdstk script for each drawn cell, the module they share for placing the kit's PCells, and the layout plot |
+| mk | make rules of the sequencer and the layout |
 | signoff | the sign-off configuration, the copy of the locked limits and the open items |
 | doc | the design review table, the design notes and plots |
 | tests | tests of the measurement code, with their inputs in tests/cases |

@@ -36,7 +36,7 @@ One trim run of 324 (ss, -20 C, 3.6 V, sample 11) lost its operating point: gmin
 
 ## Corner crossings
 
-Each block's shortest testbench was run once by hand, outside CI, where the specification's ranges cross. The followers' testbench and the bias, shifter and DAC testbenches ran at ss, -20 C, 3.0 V and at ff, 85 C with 3.0 V (fast and hot at low supply). The dc and loop testbenches ran at ff, 85 C, 3.0 V through `signoff sim --at vdd=3.0`, and, with the dc, loop and follow decks run by hand in ngspice, with the passives against the transistors (ss transistors with bcs passives at -20 C and 3.0 V, ff transistors with wcs passives at 85 C and 3.6 V). Every block worked and met its targets there. The worst figures were a phase margin of 73.0 degrees (ff, 85 C, 3.0 V), 76.7 degrees (ff with wcs passives) and a follower overshoot of 6.1%.
+Each block's shortest testbench was run once by hand, outside CI, where the specification's ranges cross. The followers' testbench and the bias, shifter and DAC testbenches ran at ss, -20 C, 3.0 V and at ff, 85 C with 3.0 V (fast and hot at low supply). The dc and loop testbenches ran at ff, 85 C, 3.0 V through `signoff sim --at vdd=3.0`, and, with the dc, loop and follow decks run by hand in ngspice, with the passives against the transistors (ss transistors with bcs passives at -20 C and 3.0 V, ff transistors with wcs passives at 85 C and 3.0 V). Every block worked and met its targets there. The worst figures were a phase margin of 73.0 degrees (ff, 85 C, 3.0 V), 76.7 degrees (ff with wcs passives) and a follower overshoot of 6.1%.
 
 ## Operating points at ss, -20 C in the trim runs
 
@@ -48,7 +48,7 @@ The next run lost the same sample at 3.6 V with both shunts. The final measureme
 
 In the first whole CI run, the offset at code 0 (27 C, 3.3 V) reached 427 nA over the 324 mismatch runs, and a run of 50 samples at tt (`make offset-spread`) gave a sigma of 190 nA. Summing the threshold mismatch of each ratio device, weighted by the current it sets, accounts for all of it. The 5 uA NMOS feed of the pbias line was the largest term (about 150 nA), because its error moves all 15 uA of PMOS sources. The 10 uA sink of follower_n, the 5 uA sink at in and the pbias diode followed.
 
-The units were grown at the same W/L, so gm/ID, headroom and noise stay put. The nbias unit is now 2 um by 8 um (four times the area) and the pbias unit 3 um by 6 um (2.25 times). The pbias line is now fed at 10 uA from ten units into ten diode units, which halves the feed's share again and lowers the line's noise. Every unit is a separate instance, so each draws its own mismatch. The same 50 samples at tt then gave a sigma of 71 nA on the schematic, against the design target of 100 nA and the own row of 120 nA. Active power rose from 101 to 117 uW with the extra 5 uA of the pbias line.
+The units were grown at the same W/L, so gm/ID, headroom and noise stay put. The nbias unit is now 2 um by 8 um (four times the area) and the pbias unit 3 um by 6 um (2.25 times). The pbias line is now fed at 10 uA from ten units into ten diode units, which halves the feed's share again and lowers the line's noise. Every unit is a separate instance, so each draws its own mismatch. A run of 50 samples at tt then gave a sigma of 71 nA on the schematic, and 87 nA once the three core cells were drawn and extracted (`make offset-spread`, offsets from -161 to 194 nA), against the design target of 100 nA and the own row of 120 nA. Active power rose from 101 to 117 uW with the extra 5 uA of the pbias line.
 
 The feed cascode was first grown with the units (20 um by 8 um). Its gate then loaded ncas, which is charged from a 1 uA branch, and the pbias line came up 1.6 us after pd_bias in the supply testbench at ss, -20 C. It is now 10 um by 4 um, at the same current density.
 
@@ -75,3 +75,15 @@ Enable low asserts every pd at once. At ff, 85 C, out then rose up to 180 mV abo
 ## Supply testbench at ss, -20 C
 
 After the estimated wire loads were added inside the level shifter (2 fF on each inner net), the supply testbench stopped with 'timestep too small' at ss, -20 C where the forced shifters are released together, from one of the three starting states. The same run passes with the transient step capped at 5 ns, which the testbench now sets. The run takes about twice as long.
+
+## Corner crossings of the drawn cells
+
+Each drawn cell's own testbench was run once, outside CI, on its extracted netlist where the specification's ranges cross. `signoff sim` gave ss, -20 C, 3.0 V and ff, 85 C, 3.0 V (`--at vdd=3.0`), and the run decks were then rerun by hand in ngspice with the passives against the transistors (ss transistors with bcs passives at -20 C and 3.0 V, ff transistors with wcs passives at 85 C and 3.0 V).
+
+| Cell | Figure | ss, -20 C, 3.0 V | ff, 85 C, 3.0 V | ss with bcs passives | ff with wcs passives |
+|---|---|---|---|---|---|
+| input_stage | phase margin with 2 pF, lowest of M12 at 4.4 and 7.6 uA | 82.1 deg | 65.8 deg | 69.0 deg | 77.3 deg |
+| follower_p | overshoot of the cascode current | 5.4% | 6.1% | 6.0% | 5.4% |
+| follower_n | overshoot of the output current | 0.01% | 0.7% | 0.08% | 0.03% |
+
+Every cell worked and met its row at each crossing.
