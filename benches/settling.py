@@ -14,6 +14,7 @@ import numpy as np
 COLUMNS = 5
 BAND = 0.01
 FINAL_WINDOW = 1e-6
+DARK = "dark"
 
 
 def crossings(time, signal, level, rising=True):
@@ -74,16 +75,24 @@ def wake(time, enable, valid, out, load, logic_volts, start=None, end=None):
     return flag - begin, steady - begin, flag - steady
 
 
-def wakes(time, enable, valid, out, load, logic_volts):
-    """wake() for each rise of enable, each ending where enable falls again or the run ends."""
+def wakes(time, enable, valid, out, load, logic_volts, dark=()):
+    """wake() for each rise of enable, each ending where enable falls again or the run ends.
+
+    A wake-up whose index is in dark has no photocurrent, so out has no step to
+    settle to, and only the time of valid is returned for it, as (wake time, None, None).
+    """
     rises = crossings(time, enable, logic_volts / 2)
     falls = crossings(time, enable, logic_volts / 2, rising=False)
     if not rises:
         raise ValueError("enable never rises")
     found = []
-    for rise in rises:
+    for index, rise in enumerate(rises):
         end = min([fall for fall in falls if fall > rise], default=float(np.asarray(time)[-1]))
-        found.append(wake(time, enable, valid, out, load, logic_volts, start=rise - 1e-12, end=end))
+        if index in dark:
+            flag = crossing(time, valid, logic_volts / 2, after=rise, before=end)
+            found.append((flag - rise, None, None))
+        else:
+            found.append(wake(time, enable, valid, out, load, logic_volts, start=rise - 1e-12, end=end))
     return found
 
 
@@ -129,12 +138,16 @@ def main(argv=None):
         raise FileNotFoundError(f"{listing}: no list of wake-ups")
     cases = [line.strip() for line in listing.read_text().split("\n") if line.strip()]
     time, enable, valid, out, load = read_case(folder / "wake")
-    found = wakes(time, enable, valid, out, load, arguments.logic)
+    dark = {index for index, case in enumerate(cases) if case.startswith(DARK)}
+    found = wakes(time, enable, valid, out, load, arguments.logic, dark)
     if len(found) != len(cases):
         raise ValueError(f"{len(found)} wake-ups in the waveform, but {len(cases)} named in {listing}")
 
     print(f"settling: {len(cases)} wake-ups in {folder}")
     for case, (flag, steady, margin) in zip(cases, found):
+        if steady is None:
+            print(f"wake {case}: valid at {flag * 1e6:.3f} us, no photocurrent to settle")
+            continue
         print(f"wake {case}: valid at {flag * 1e6:.3f} us, out settled at {steady * 1e6:.3f} us")
         print(f"t_wake_us = {flag * 1e6:.4f}")
         print(f"t_settle_us = {steady * 1e6:.4f}")

@@ -253,3 +253,70 @@ Review of the layout, model and datasheet plan
        nets.
      - As F4.
      - As F4.
+
+Review of the changed plan
+--------------------------
+
+The changes made while the core was drawn (the unit growth, the pbias line
+at 10 uA, the DAC and follower_n released by pd_in with pd_out steering the
+outputs, the keepers and the new rows) were reviewed by one reviewer with
+the specification, the plan and a list of the changes, with short runs in a
+scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - The larger units load the gate lines four times as much, and the
+       lines reached 1% of final 1.24 to 1.98 us after pd_bias, against a
+       bias step of 1 us. pbias had not started when pd_in released the
+       input, and in fell to between 0.07 and 0.34 V, where a real
+       photodiode conducts forward.
+     - The bias step is 18 cycles (1.8 us) and the output step 6 cycles
+       (0.6 us), so the wake time grows by 0.2 us. The gate of M12 is held
+       at vref in power-down rather than at vss, halfway to its working
+       level, so the loop closes before in can fall far.
+     - Row ``input_held_at_wake`` (in at least 0.6 V through every
+       wake-up and power-down of ``wake``) at every corner.
+   * - D2
+     - moderate
+     - The wake testbench powered down only with light on, where out
+       starts 100 mV below vload. Dark, at ff, 85 C, out rose 121 mV
+       above vload on the schematic and 80 mV extracted.
+     - ``wake`` adds a fourth wake-up in the dark, which ends in a dark
+       power-down, and every wake-up now ends in a power-down.
+     - Rows ``out_above_vload`` and ``out_below_vload``.
+   * - D3
+     - moderate
+     - While out was steered away, the sources of the out-side cascodes
+       floated, so their level, and the excursion at the next release,
+       were set by the simulator's node shunt.
+     - Weak keepers hold the out-side nodes while out is steered away
+       (the NMOS one at the amplifier output, the PMOS one at pcas).
+     - Rows ``out_above_vload`` and ``out_below_vload``.
+   * - D4
+     - moderate
+     - The offset budget was not restated after the unit change. The
+       plan's 19% drift over the row's 120 nA sigma gives 105 nA after
+       trim at 3 sigma.
+     - The trim runs show a drift of about 9% from 27 to 85 C and a DNL of
+       0.04 LSB, so quantisation is about 21 nA. With a measured sigma of
+       93 nA over the CI samples (87 nA over 50), the worst trimmed offset
+       in CI is 34.6 nA against 80.
+     - Row ``offset_trimmed`` and ``untrimmed_offset_spread``.
+   * - D5
+     - moderate
+     - Each of the 324 trim runs takes about 20 s, which brings the CI
+       estimate to about 227 of the 240 core-minutes allowed, about 114
+       minutes on 2 cores.
+     - None yet. The choice of code at 27 C and 3.3 V is repeated for each
+       of the nine conditions, because testbenches share no results. The
+       whole run measured 154 core-minutes and 24 minutes on 8 cores.
+     - The timed CI run, recorded in the design notes.

@@ -53,6 +53,13 @@ def jumper(cell, placed, y):
     rect(cell, "Metal2", middle(outer[0]), y - 0.145, middle(outer[1]), y + 0.145)
 
 
+def end_strap(cell, placed, length):
+    """Contact the top end of a single long gate over its last length of poly only: the Metal1 box."""
+    gate, edge = placed.gates[0], placed.activ.top
+    rect(cell, "GatPoly", gate.right - length, edge + 0.11, gate.right, edge + 0.41)
+    return cells.contacts(cell, Box(gate.right - length, edge + 0.11, gate.right - 0.06, edge + 0.41), "GatPoly")
+
+
 def row_gates(top, row, bus):
     """Join the unit gates across each gap of a rotated row and contact them to a Metal2 bus."""
     gate = row[0].gates[0]
@@ -143,6 +150,8 @@ def nmos_devices(top, rail):
     steer_dump = nmos("2u", "0.5u", "1", OUT_X + 4.49)
     # The amplifier sits under the edge of the MIM, below its bottom plate on vss.
     amp = nmos("1.5u", "2u", "1", OUT_X + 6.37)
+    # The out-side keeper lies above the clamps, with its drain end over the shorted switch.
+    keep_out = nmos("1u", "10u", "1", OUT_X - 13.29, NMOS_ROW + 3.2)
 
     # tie the clamp sources to the vss rail on the left and the amplifier source to vss
     for placed in (n_off, gate_off):
@@ -184,12 +193,21 @@ def nmos_devices(top, rail):
     strip = cascode_dump.strips[1]
     drop(top, middle(strip), strip.top, "vdd")
 
+    # hold n_out from the gate node, the drain straight down onto the shorted switch
+    strip = keep_out.strips[0]
+    drop(top, middle(strip), strip.center[1], "gate_up")
+    strip = keep_out.strips[1]
+    rect(top, "Metal1", strip.left, steer_fix.activ.top, strip.right, strip.bottom)
+    # Contact the keeper gate at its drain end only, because the pd_in and en_out drops cross its far end.
+    bar = end_strap(top, keep_out, 0.86)
+    drop(top, *bar.center, "pd_out")
+
     return cascode, n_dump.center
 
 
 def pmos_devices(top, pbias):
-    def pmos(w, l, ng, x):
-        return cells.place(top, cells.device("pmosHV", w=w, l=l, ng=ng), x, PMOS_ROW)
+    def pmos(w, l, ng, x, y=PMOS_ROW):
+        return cells.place(top, cells.device("pmosHV", w=w, l=l, ng=ng), x, y)
 
     load = pmos("3u", "6u", "1", 0.8)
     load_on = pmos("3u", "0.5u", "1", 8.18)
@@ -198,6 +216,7 @@ def pmos_devices(top, pbias):
     cascode = pmos("10u", "1u", "2", OUT_X - 1.53)
     cascode_dump = pmos("10u", "1u", "2", OUT_X + 2.23)
     steer_dump = pmos("4u", "0.5u", "1", OUT_X + 5.99)
+    keep_out = pmos("1u", "10u", "1", 0.8, PMOS_ROW + 4.5)
     rect(top, "NWell", load.activ.left - 0.62, PMOS_ROW - 0.62, steer_dump.activ.right + 0.62, SOURCE_ROW)
 
     # put the load behind its switch and drop its drain to the gate node
@@ -233,6 +252,20 @@ def pmos_devices(top, pbias):
         drop(top, *bar.center, "pcas")
     strip = cascode_dump.strips[1]
     drop(top, middle(strip), strip.bottom, "vss")
+
+    # hold top_out at pcas from above the load, the gate down to en_out
+    bar = cells.gate_strap(top, keep_out, "bottom")
+    drop(top, bar.right - 0.16, bar.center[1], "en_out")
+    strip = keep_out.strips[0]
+    drop(top, middle(strip), strip.center[1], "pcas")
+
+    # carry the keeper drain over the top wire in Metal2 to the switch drain
+    strip, drain = keep_out.strips[1], steer_out.strips[1]
+    y = strip.center[1]
+    via(top, middle(strip), y)
+    via(top, middle(drain), y)
+    wire(top, "Metal2", [(middle(strip), y), (middle(drain), y)], TRACK)
+    wire(top, "Metal1", [(middle(drain), drain.top), (middle(drain), y)], 0.16)
 
     return cascode, top_dump.center
 

@@ -107,11 +107,13 @@ def a1_nmos(top):
     via(top, MIRROR_SPINE, (bar.bottom + bar.top) / 2, "Metal1", "Metal3")
     spine(top, MIRROR_SPINE, bar.bottom, MIRROR)
 
-    # put the clamp sources on vss, their drains on first and gate, and their gates (pd) in one bar
+    # put the clamp sources on vss and vref, their drains on first and gate, and their gates (pd) in one bar
     via(top, middle(column), VSS_LOW)
-    for clamp in (first_off, gate_off):
-        via(top, middle(clamp.strips[0]), VSS_LOW)
-    level(top, VSS_LOW, middle(column), middle(gate_off.strips[0]))
+    via(top, middle(first_off.strips[0]), VSS_LOW)
+    level(top, VSS_LOW, middle(column), middle(first_off.strips[0]))
+    source = middle(gate_off.strips[0])
+    via(top, source, VSS_LOW)
+    rect(top, "Metal2", source - 0.1, VSS_LOW, source + 0.1, VREF)
     drain = first_off.strips[1]
     rect(top, "Metal1", drain.left, first_bar.bottom, drain.right, drain.bottom + 0.1)
     via(top, middle(gate_off.strips[1]), GATE_LOW)

@@ -34,13 +34,17 @@ xsteer_fix n_out pd_out n_out vss sg13_hv_nmos w=1u l=0.5u  ; half-size shorted 
 xcascode_dump vdd gate n_dump vss sg13_hv_nmos w=6u l=0.5u ng=2 ; matched to the cascode, so the loop is alike in both states
 xsteer_dump n_dump pd_out n vss sg13_hv_nmos w=2u l=0.5u    ; matched to the out side
 
-* Hold each unused dump node while the output is on, so that the dump
-* cascode is off. A floating dump node stopped the whole-chip operating point
-* at ss, -20 C. The PMOS side is held at pcas, near its working level, because
-* a swing there couples into the pcas line. The keepers are weak, because they
-* overlap their steering switch for a moment.
+* Hold each unused source node of a cascode at a level that keeps it off: the
+* dump side while the output is on, the out side while it is steered away. A
+* floating dump node stopped the whole-chip operating point at ss, -20 C, and
+* a floating out side was left at whatever level leakage set. The PMOS nodes
+* are held at pcas and the out-side NMOS node at the amplifier output, near
+* their working levels. The keepers are weak, because they overlap their
+* steering switch for a moment.
 xkeep_n n_dump pd_out vdd vdd sg13_hv_pmos w=1u l=10u        ; weakest hv device at 1 um
 xkeep_p top_dump pd_out pcas vdd sg13_hv_pmos w=1u l=10u     ; as xkeep_n
+xkeep_n_out n_out pd_out gate vss sg13_hv_nmos w=1u l=10u    ; as xkeep_n
+xkeep_p_out top_out en_out pcas vdd sg13_hv_pmos w=1u l=10u  ; as xkeep_n
 
 * Cascoded source at out, five pbias units. Like the sink, it has no switch:
 * it flows into the dump until pd_out is released.

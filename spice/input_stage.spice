@@ -40,7 +40,7 @@ xcc gate cc_mid cap_cmim w=23u l=23u                      ; 0.8 pF, loop unity g
 xrz cc_mid first vss rppd w=0.5u l=116u b=0               ; 60 kOhm, 1.5/gm5, moves the Miller zero into the left half plane
 
 * power-down clamps
-xgate_off gate pd vss vss sg13_hv_nmos w=1u l=0.5u        ; holds M12 off
+xgate_off gate pd vref vss sg13_hv_nmos w=1u l=0.5u       ; holds M12 off at vref, halfway to its working level
 xfirst_off first pd vss vss sg13_hv_nmos w=1u l=0.5u      ; holds the inverter off
 xhold in pd vref vss sg13_hv_nmos w=2u l=0.5u             ; holds in at vref until pd_in is released
 

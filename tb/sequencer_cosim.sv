@@ -3,9 +3,9 @@
 `timescale 1ns / 1ps
 
 module sequencer_cosim #(
-    parameter int BIAS_SETTLE_CYCLES = 10,
+    parameter int BIAS_SETTLE_CYCLES = 18,
     parameter int INPUT_SETTLE_CYCLES = 15,
-    parameter int OUTPUT_SETTLE_CYCLES = 12
+    parameter int OUTPUT_SETTLE_CYCLES = 6
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -4,9 +4,9 @@
 
 module sequencer_tb;
 
-  localparam int BiasCycles = 10;
+  localparam int BiasCycles = 18;
   localparam int InputCycles = 15;
-  localparam int OutputCycles = 12;
+  localparam int OutputCycles = 6;
   localparam real HalfPeriod = 50.0;
   localparam int SyncEdges = 2;
   localparam int ValidEdges = SyncEdges + BiasCycles + InputCycles + OutputCycles;

@@ -134,3 +134,24 @@ def test_excursions_garbled_input_fails():
         settling.excursions([1.6, 1.7], [1.6])
     with pytest.raises(ValueError):
         settling.excursions([], [])
+
+
+def test_dark_wake_up_gives_valid_time_only():
+    print("checking that a dark wake-up reports valid and no settling")
+    time = np.linspace(0, 20e-6, 20001)
+    enable = np.where(((time >= 1e-6) & (time < 9e-6)) | (time >= 11e-6), 1.2, 0.0)
+    valid = np.where(((time >= 4e-6) & (time < 9e-6)) | (time >= 14.5e-6), 1.2, 0.0)
+    load = np.full_like(time, 1.6)
+    out = load + np.where((time >= 2e-6) & (time < 9e-6), -0.1 * (1 - np.exp(-(time - 2e-6) / 0.5e-6)), 0.0)
+    lit, dark = settling.wakes(time, enable, valid, out, load, 1.2, dark={1})
+    assert lit[0] == pytest.approx(3e-6, abs=2e-9)
+    assert lit[1] is not None
+    assert dark == (pytest.approx(3.5e-6, abs=2e-9), None, None)
+
+
+def test_dark_wake_up_needs_valid():
+    time = np.linspace(0, 10e-6, 10001)
+    enable = np.where(time >= 1e-6, 1.2, 0.0)
+    load = np.full_like(time, 1.6)
+    with pytest.raises(ValueError, match="never rises"):
+        settling.wakes(time, enable, np.zeros_like(time), load, load, 1.2, dark={0})

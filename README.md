@@ -22,7 +22,7 @@ Every device is an sg13_hv MOS transistor on a 3.3 V supply, and the 1.2 V contr
 
 ## Results
 
-The figures below come from `signoff sim` on every testbench at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). input_stage, follower_p and follower_n are simulated from their extracted layouts (capacitance only), and bias, level_shifter and trim_dac from their schematics with estimated wire loads, so every row that uses the core reads "extracted". Each figure is the worst value over the corners where the row applies. The sequencer's figures come from the previous whole CI run, since its logic has not changed.
+The figures below come from the whole CI run (`bash .ci/run` in a clean clone, which runs `signoff run` on every configuration) at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). input_stage, follower_p and follower_n are simulated from their extracted layouts (capacitance only), and bias, level_shifter and trim_dac from their schematics with estimated wire loads, so every row that uses the core reads "extracted". signoff's own table calls these rows "met on the schematic", because part of the circuit is still schematic. Each figure is the worst value over the corners where the row applies. The run took 24 minutes and 154 core-minutes on 8 cores. No run on 2 cores was timed.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -35,10 +35,11 @@ The figures below come from `signoff sim` on every testbench at the five corners
 | Input noise at 100 kHz with 2 pF | 10 pA/rtHz at most | 2.79 pA/rtHz | ff, 85 C | extracted |
 | Offset after trim, 12 samples, -20 to 85 C, 3.0 to 3.6 V | 80 nA at most | 34.6 nA | ss, 85 C, 3.6 V, sample 4 | extracted |
 | Untrimmed offset, sigma of 12 samples | 120 nA at most | 93.0 nA | ff | extracted |
-| Wake-up to valid at 1 uA with 2 pF, codes +15, -15 and +1 | 5 us at most | 3.85 us | every corner | extracted |
-| valid after out has settled | 0 us at least | 0.96 us | ff, 85 C | extracted |
-| out above vload through wake-ups and power-downs | 100 mV at most | 56 mV | ff, 85 C | extracted |
-| out below vload through wake-ups and power-downs | 400 mV at most | 281 mV | ss, -20 C | extracted |
+| Wake-up to valid at 1 uA with 2 pF, codes +15, -15 and +1 | 5 us at most | 4.05 us | every corner | extracted |
+| valid after out has settled | 0 us at least | 0.21 us | ff, 85 C | extracted |
+| out above vload through wake-ups and power-downs, with light and dark | 100 mV at most | 80 mV | ff, 85 C | extracted |
+| out below vload through wake-ups and power-downs, with light and dark | 400 mV at most | 291 mV | ss, -20 C | extracted |
+| Lowest level of in through wake-ups and power-downs | 0.6 V at least | 0.87 V | ss, -20 C | extracted |
 | Active power | 200 uW at most | 117.5 uW | tt | extracted |
 | Power-down current at 85 C (stretch) | 100 nA at most | 19.4 nA | ff, 85 C | extracted |
 | Trim step, DNL and settling | 36 to 44 nA, 0.5 LSB, 1 us | 40.15 nA, 0.043 LSB, 0.25 us | ff, 85 C and ss, 85 C | schematic |

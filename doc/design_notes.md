@@ -70,7 +70,15 @@ With the output on, the source of each dump cascode had no path but the off stee
 
 ## Excursion at power-down
 
-Enable low asserts every pd at once. At ff, 85 C, out then rose up to 180 mV above vload for a few nanoseconds. The gate edges of the switches next to the output cascodes were the cause. The drain-side switch of the 5 uA source kicked its top node up through its gate, and the PMOS cascode passed that charge into out before pd_out had steered it away. A fast clamp on the follower_n cascode gate stopped the NMOS side first. The drain-side switches of follower_n's source and sink are gone, because the steering and the gate lines already stop both currents. Each steering switch at the out side has a half-size shorted device on the opposite edge to cancel its gate feedthrough, and the clamps of the follower_n loop are weak. The largest excursion above vload is now 97 mV at ff, 85 C on the schematic, against the bound of 100 mV. Series switches on pd_in at the out side and weak gate-line pulls in bias were both tried, and both made it worse (177 and 121 mV).
+Enable low asserts every pd at once. At ff, 85 C, out then rose up to 180 mV above vload for a few nanoseconds. The gate edges of the switches next to the output cascodes were the cause. The drain-side switch of the 5 uA source kicked its top node up through its gate, and the PMOS cascode passed that charge into out before pd_out had steered it away. A fast clamp on the follower_n cascode gate stopped the NMOS side first. The drain-side switches of follower_n's source and sink are gone, because the steering and the gate lines already stop both currents. Each steering switch at the out side has a half-size shorted device on the opposite edge to cancel its gate feedthrough, and the clamps of the follower_n loop are weak. The largest excursion above vload with light on was then 97 mV at ff, 85 C on the schematic, against the bound of 100 mV. Series switches on pd_in at the out side and weak gate-line pulls in bias were both tried, and both made it worse (177 and 121 mV).
+
+## Input fell after the release of pd_in
+
+With the larger units, the gate lines take 1.2 to 2.0 us to reach 1% of their final values after pd_bias, because nbias now carries about 450 um2 of gate from the 1 uA reference and the pcas, ncas and pbias lines follow it in turn. pbias had not started when pd_in was released after the 1 us bias step, follower_p had no current, and in fell to between 0.07 and 0.34 V. Even with the lines settled, in still fell to 0.41 V, because the gate of M12 started at vss and the inverter's 3 uA load had to slew it up through the 0.8 pF Miller capacitor while the 5 uA sink pulled in down. The sequencer's bias step is now 18 cycles (1.8 us) and its output step 6 cycles (0.6 us), which keeps valid 0.2 us or more after the settled output, and the gate of M12 is held at vref in power-down, which keeps M12 off and halves the slew. The lowest level of in through the wake testbench is now 0.87 V at ss, -20 C, extracted, and the wake time grew from 3.85 to 4.05 us.
+
+## Dark power-down
+
+The wake testbench first powered down only with light on, where out sits 100 mV below vload. In the dark, at ff, 85 C, out rose 121 mV above vload on the schematic and 80 mV extracted when enable fell. The testbench now ends with a dark wake-up and a dark power-down, and keepers now also hold the out-side cascode sources while out is steered away, so that their level at the next release no longer depends on the simulator's node shunt. The largest rise is 80 mV at ff, 85 C, extracted, against 100 mV. The schematic reads higher at that corner (124 mV), because the extracted cells carry more capacitance on their inner nodes. Making the nbias pull-down in bias weaker (121 to 155 mV) or stronger (105 mV at ff, -20 C) did not help, so the pulls stay as they were.
 
 ## Supply testbench at ss, -20 C
 
@@ -82,8 +90,12 @@ Each drawn cell's own testbench was run once, outside CI, on its extracted netli
 
 | Cell | Figure | ss, -20 C, 3.0 V | ff, 85 C, 3.0 V | ss with bcs passives | ff with wcs passives |
 |---|---|---|---|---|---|
-| input_stage | phase margin with 2 pF, lowest of M12 at 4.4 and 7.6 uA | 82.1 deg | 65.8 deg | 69.0 deg | 77.3 deg |
+| input_stage | phase margin with 2 pF, lowest of M12 at 4.4 and 7.6 uA | 82.1 deg | 65.8 deg | 69.0 deg | 77.4 deg |
 | follower_p | overshoot of the cascode current | 5.4% | 6.1% | 6.0% | 5.4% |
-| follower_n | overshoot of the output current | 0.01% | 0.7% | 0.08% | 0.03% |
+| follower_n | overshoot of the output current | 0.01% | 0.8% | 0.09% | 0.03% |
 
-Every cell worked and met its row at each crossing.
+Every cell worked and met its row at each crossing. input_stage and follower_n were run again after their last change (the clamp of M12's gate to vref, the out-side keepers).
+
+## CI time
+
+The whole CI run with the core extracted (`bash .ci/run` in a clean clone) took 24 minutes and 154 core-minutes on 8 cores, against 15 minutes and 112 core-minutes before. The trim testbench takes most of it: each of its 324 runs now takes about 20 s, because every whole-chip operating point goes through gmin stepping, which takes 2 to 4 s with the larger unit count. A run of one sample with the KLU solver, or with the initial direct iteration skipped, was no faster. No run on 2 cores was timed.
