@@ -219,6 +219,16 @@ def gate_strap(cell, placed, side="top"):
     return contacts(cell, Box(near, gates[0].bottom + 0.06, far, gates[-1].top - 0.06), "GatPoly")
 
 
+def join_gates(cell, row, bus):
+    """Join the gates of neighbouring rotated units across each gap, with a contact and a via to the Metal2 bus at y = bus."""
+    gate = row[0].gates[0]
+    for left, right in zip(row, row[1:]):
+        rect(cell, "GatPoly", left.gates[0].right, gate.bottom, right.gates[0].left, gate.top)
+        gap = Box(left.activ.right, bus - 0.7, right.activ.left, bus + 0.7)
+        contacts(cell, gap, "GatPoly")
+        via(cell, (gap.left + gap.right) / 2, bus)
+
+
 def thick_oxide(cell, margin=0.4):
     """One ThickGateOx box over every Activ and GatPoly in the cell, so that no device meets its edge."""
     shapes = cell.get_polygons(layer=LAYERS["Activ"][0], datatype=0) + cell.get_polygons(layer=LAYERS["GatPoly"][0], datatype=0)

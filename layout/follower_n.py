@@ -60,23 +60,13 @@ def end_strap(cell, placed, length):
     return cells.contacts(cell, Box(gate.right - length, edge + 0.11, gate.right - 0.06, edge + 0.41), "GatPoly")
 
 
-def row_gates(top, row, bus):
-    """Join the unit gates across each gap of a rotated row and contact them to a Metal2 bus."""
-    gate = row[0].gates[0]
-    for left, right in zip(row, row[1:]):
-        rect(top, "GatPoly", left.gates[0].right, gate.bottom, right.gates[0].left, gate.top)
-        gap = Box(left.activ.right, bus - 0.7, right.activ.left, bus + 0.7)
-        cells.contacts(top, gap, "GatPoly")
-        via(top, middle(gap), bus)
-
-
 def sink_row(top):
     unit = cells.device("nmosHV", w="2u", l="8u", ng="1")
     row = [cells.place(top, unit, n * SINK_PITCH, 0, rotation=90) for n in range(12)]
     first, last = row[0].activ, row[-1].activ
     gate = row[1].gates[0]
     bus = (gate.bottom + gate.top) / 2
-    row_gates(top, row[1:11], bus)
+    cells.join_gates(top, row[1:11], bus)
     track(top, bus, first.left - 1.0, row[10].activ.right)
 
     # join the unit drains in the drain bus
@@ -110,7 +100,7 @@ def source_row(top):
     first, last = row[0].activ, row[-1].activ
     gate = row[1].gates[0]
     bus = (gate.bottom + gate.top) / 2
-    row_gates(top, row[1:6], bus)
+    cells.join_gates(top, row[1:6], bus)
     track(top, bus, first.left - 1.0, row[5].activ.right)
 
     # join the unit drains in the drain bus, which is node top

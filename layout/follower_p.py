@@ -38,11 +38,7 @@ def source_row(top):
     # join the unit gates across each gap and contact them to the pbias bus
     gate = row[1].gates[0]
     bus = (gate.bottom + gate.top) / 2
-    for left, right in zip(row[1:10], row[2:11]):
-        rect(top, "GatPoly", left.gates[0].right, gate.bottom, right.gates[0].left, gate.top)
-        gap = Box(left.activ.right, bus - 0.7, right.activ.left, bus + 0.7)
-        cells.contacts(top, gap, "GatPoly")
-        via(top, middle(gap), bus)
+    cells.join_gates(top, row[1:11], bus)
     track(top, bus, first.left - 1.0, row[10].activ.right)
 
     # join the unit drains in the feed bus

@@ -38,16 +38,6 @@ def drop(cell, x, start, y):
     via(cell, x, y)
 
 
-def join_gates(cell, row, bus):
-    """Join the gates of neighbouring rotated units across each gap, with a contact and a via there."""
-    gate = row[0].gates[0]
-    for left, right in zip(row, row[1:]):
-        rect(cell, "GatPoly", left.gates[0].right, gate.bottom, right.gates[0].left, gate.top)
-        gap = Box(left.activ.right, bus - 0.7, right.activ.left, bus + 0.7)
-        cells.contacts(cell, gap, "GatPoly")
-        via(cell, middle(gap), bus)
-
-
 def tie_dummy(cell, dummy, side, reach):
     """Tie a rotated dummy's gate and both strips to a Metal1 bar on its outer side that runs to reach: the bar."""
     bar = cells.gate_strap(cell, dummy, side)
@@ -180,7 +170,7 @@ def a1_pmos(top):
     rect(top, "NWell", 27.58, 15.7, 59.9, 24.9)
 
     # join the unit gates to pbias
-    join_gates(top, row[1:6], PBIAS)
+    cells.join_gates(top, row[1:6], PBIAS)
     level(top, PBIAS, 33.0, middle(row[5].activ))
     cells.label(top, "pbias", "Metal2", 33.5, PBIAS)
 
@@ -229,7 +219,7 @@ def input_devices(top):
     for placed in row:
         source = placed.strips[0]
         rect(top, "Metal1", source.left, tie_top - 0.1, source.right, source.top)
-    join_gates(top, row[1:6], NBIAS)
+    cells.join_gates(top, row[1:6], NBIAS)
     level(top, NBIAS, middle(row[1].activ), middle(row[5].activ))
     cells.label(top, "nbias", "Metal2", middle(row[1].activ), NBIAS)
     drain = row[1].strips[-1]
