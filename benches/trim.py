@@ -139,14 +139,14 @@ class VectorInfo(ctypes.Structure):
                 ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p), ("v_length", ctypes.c_int)]
 
 
-def deck_text(header, netlist):
+def deck_text(header, netlist, title="Sutiva offset trim", control=""):
     """The test board with the top cell written in, its leaves taken from the given netlist."""
     top = "\n".join(line for line in (ROOT / "spice/sutiva.spice").read_text().split("\n") if not line.lower().startswith(".include"))
     board = (ROOT / "benches/board.inc").read_text()
     board = board.replace(".include ../spice/sutiva.spice", top)
     board = re.sub(r"(?m)^\.param vdd=.*$", "", board)
     parts = [board, (ROOT / "benches/power_pins.inc").read_text(), (ROOT / "benches/trim_pins.inc").read_text()]
-    return "Sutiva offset trim\n" + "\n".join(parts) + f'\n.include "{header}"\n.include "{netlist}"\n.end\n'
+    return f"{title}\n" + "\n".join(parts) + f'\n.include "{header}"\n.include "{netlist}"\n{control}\n.end\n'
 
 
 def start_up_commands():

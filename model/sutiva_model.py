@@ -1,0 +1,265 @@
+"""Sutiva channel model"""
+
+import cmath
+import math
+from dataclasses import dataclass, field, asdict
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+TRIM_FULL_SCALE = 15
+TRIM_STEP = 40e-9
+
+
+@dataclass
+class Channel:
+    """Block parameters of one corner, each measured on its own block."""
+
+    current_gain: float          # Ai, load current over photocurrent at DC
+    rload: float                 # load resistance seen at out, Ohm
+    gm12: float                  # M12 source transconductance, S
+    a1_dc: float                 # A1 gain at DC, V/V
+    a1_unity_hz: float           # A1 unity-gain frequency
+    a1_pole2_hz: float           # A1 second pole
+    a1_zero_hz: float            # A1 zero of the nulling resistor
+    cin: float                   # every capacitance at in and ins, photodiode included, F
+    rd: float                    # follower_p input resistance at d, Ohm
+    cd: float                    # capacitance at d, F
+    rn: float                    # follower_n input resistance at n, Ohm
+    cn: float                    # capacitance at n, F
+    cout: float                  # capacitance at out, load included, F
+    temp: float = 27.0           # C
+    noise: dict = field(default_factory=dict)
+
+    def to_json(self):
+        return asdict(self)
+
+    @classmethod
+    def from_json(cls, data):
+        return cls(**data)
+
+
+def a1_poles(a1_dc, unity_hz, pole2_hz, zero_hz):
+    """(p1, p2, z) in rad/s of A1 with the given DC gain, unity gain, second pole and nulling zero."""
+    unity, pole2, zero = (2 * math.pi * value for value in (unity_hz, pole2_hz, zero_hz))
+    reach = a1_dc ** 2 * (1 + (unity / zero) ** 2) / (1 + (unity / pole2) ** 2) - 1
+    if reach <= 0:
+        raise ValueError(f"A1 with {a1_dc:g} at DC never reaches unity gain at {unity_hz:g} Hz")
+    return unity / math.sqrt(reach), pole2, zero
+
+
+def a1_gain(s, channel):
+    """A1(s) = A0 (1 + s/z) / ((1 + s/p1) (1 + s/p2)), from ins to the gate of M12, taken positive at DC."""
+    pole1, pole2, zero = a1_poles(channel.a1_dc, channel.a1_unity_hz, channel.a1_pole2_hz, channel.a1_zero_hz)
+    return channel.a1_dc * (1 + s / zero) / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def input_admittance(s, channel):
+    """Yin = gm12 (1 + A1(s))"""
+    return channel.gm12 * (1 + a1_gain(s, channel))
+
+
+def current_division(s, channel):
+    """Share of the photocurrent that M12 carries: Yin / (Yin + s Cin)"""
+    admittance = input_admittance(s, channel)
+    return admittance / (admittance + s * channel.cin)
+
+
+def node_poles(s, channel):
+    """The poles at d and n, and the load pole at out"""
+    return 1 / ((1 + s * channel.rd * channel.cd) * (1 + s * channel.rn * channel.cn)
+                * (1 + s * channel.rload * channel.cout))
+
+
+def transimpedance(frequency, channel):
+    """Zt(f) = Ai Rload H_in(s) poles(s), complex, in Ohm"""
+    s = 2j * math.pi * np.asarray(frequency, float)
+    return channel.current_gain * channel.rload * current_division(s, channel) * node_poles(s, channel)
+
+
+def bandwidth(frequency, response):
+    """-3 dB frequency of a low-pass response sampled on a rising frequency grid."""
+    frequency, magnitude = np.asarray(frequency, float), np.abs(np.asarray(response))
+    if frequency.size < 2 or not np.all(np.isfinite(magnitude)) or not np.all(np.diff(frequency) > 0):
+        raise ValueError("the response needs a rising frequency grid and finite values")
+    edge = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < edge)[0]
+    if below.size == 0:
+        raise ValueError(f"the response never falls 3 dB below its start up to {frequency[-1]:g} Hz")
+    index = below[0]
+    if index == 0:
+        raise ValueError("the response starts below its own -3 dB level")
+    # interpolate in dB against log frequency
+    low, high = 20 * np.log10(magnitude[index - 1:index + 1])
+    target = 20 * math.log10(edge)
+    share = (low - target) / (low - high)
+    logs = np.log10(frequency[index - 1:index + 1])
+    return 10 ** (logs[0] + share * (logs[1] - logs[0]))
+
+
+def model_bandwidth(channel, start=1e3, stop=1e9, points=4000):
+    frequency = np.logspace(math.log10(start), math.log10(stop), points)
+    return bandwidth(frequency, transimpedance(frequency, channel))
+
+
+def error_pct(model, reference):
+    """Magnitude of the model's error as a share of the reference, in %."""
+    if not (math.isfinite(model) and math.isfinite(reference)) or reference == 0:
+        raise ValueError(f"can't compare {model} with {reference}")
+    return abs(model - reference) / abs(reference) * 100
+
+
+# Fits from block measurements
+
+def fit_a1(frequency, a1, low=0.1, high=5.0):
+    """(DC gain, unity-gain frequency, second pole, zero) of a measured A1(f), complex and positive at DC.
+
+    The second pole and the zero are fitted to the magnitude and phase from low to high times
+    the unity-gain frequency, where A1 shapes the current division; beyond that the higher
+    poles of the amplifier no longer matter.
+    """
+    frequency, a1 = np.asarray(frequency, float), np.asarray(a1, complex)
+    if frequency.size < 3 or not np.all(np.isfinite(a1)):
+        raise ValueError("A1 needs at least three finite points")
+    # take the lowest point as lying on the first pole's slope, and extrapolate to DC
+    start = cmath.phase(a1[0])
+    if abs(a1[0]) <= 1 or not -math.pi / 3 < start <= 0.01:
+        raise ValueError(f"A1 at {frequency[0]:g} Hz is {a1[0]:.4g}, not a gain above 1 with less than 60 deg of lag")
+    dc = abs(a1[0]) / math.cos(start)
+    magnitude = np.abs(a1)
+    falls = np.nonzero(magnitude < 1)[0]
+    if falls.size == 0 or falls[0] == 0:
+        raise ValueError("A1 never crosses unity gain in the measured range")
+    index = falls[0]
+    logs = np.log10(frequency[index - 1:index + 1])
+    decibels = 20 * np.log10(magnitude[index - 1:index + 1])
+    unity = 10 ** (logs[0] + decibels[0] / (decibels[0] - decibels[1]) * (logs[1] - logs[0]))
+
+    band = (frequency >= low * unity) & (frequency <= high * unity)
+    if np.count_nonzero(band) < 4:
+        raise ValueError("A1 has too few points around its unity-gain frequency")
+    s, measured = 2j * math.pi * frequency[band], a1[band]
+
+    def misfit(pole2, zero):
+        pole1, pole2, zero = a1_poles(dc, unity, pole2, zero)
+        model = dc * (1 + s / zero) / ((1 + s / pole1) * (1 + s / pole2))
+        return np.sum(np.abs(np.log(model / measured)) ** 2)
+
+    grid = unity * np.logspace(-0.5, 2.5, 121)
+    best = min(((misfit(pole2, zero), pole2, zero) for pole2 in grid for zero in grid
+                if dc ** 2 * (1 + (unity / zero) ** 2) / (1 + (unity / pole2) ** 2) > 1))
+    return dc, unity, best[1], best[2]
+
+
+def pole_from_phase(frequency, transfer):
+    """Frequency of a single pole from the phase of a transfer at one frequency."""
+    lag = -cmath.phase(transfer)
+    if not 0 < lag < math.pi / 2:
+        raise ValueError(f"a phase of {-math.degrees(lag):.2f} deg at {frequency:g} Hz fits no single pole")
+    return frequency / math.tan(lag)
+
+
+def capacitance(frequency, admittance):
+    """C from the imaginary part of an admittance at one frequency."""
+    return np.imag(admittance) / (2 * math.pi * frequency)
+
+
+# Offset against trim code
+
+def trim_offsets(untrimmed, dac_sink):
+    """Offset at each code: I(code) = I0 + the DAC's own current sunk from in (positive codes sink).
+
+    dac_sink maps each code from -15 to 15 to the measured current. Positive offsets make the
+    output fall, as a photocurrent does.
+    """
+    missing = [code for code in range(-TRIM_FULL_SCALE, TRIM_FULL_SCALE + 1) if code not in dac_sink]
+    if missing or not math.isfinite(untrimmed):
+        raise ValueError(f"the DAC lacks codes {missing}" if missing else f"untrimmed offset {untrimmed}")
+    return {code: untrimmed + dac_sink[code] for code in range(-TRIM_FULL_SCALE, TRIM_FULL_SCALE + 1)}
+
+
+def choose_code(offset_at, step=TRIM_STEP):
+    """The trim procedure: predict from the offset at code 0 and the step, then check the neighbours."""
+    centre = max(-TRIM_FULL_SCALE, min(TRIM_FULL_SCALE, -round(offset_at(0) / step)))
+    tried = {code: offset_at(code) for code in (0, centre - 1, centre, centre + 1)
+             if -TRIM_FULL_SCALE <= code <= TRIM_FULL_SCALE}
+    return min(tried, key=lambda code: (abs(tried[code]), abs(code)))
+
+
+def trim_residual(dac_sink, resolution=0.5e-9):
+    """Largest offset left by the trim procedure over every untrimmed offset the DAC can cancel."""
+    lowest, highest = -dac_sink[TRIM_FULL_SCALE], -dac_sink[-TRIM_FULL_SCALE]
+    if not lowest < highest:
+        raise ValueError("the DAC's full scale of one sign does not lie beyond the other's")
+    worst = 0.0
+    for untrimmed in np.arange(lowest, highest + resolution / 2, resolution):
+        offsets = trim_offsets(untrimmed, dac_sink)
+        code = choose_code(offsets.__getitem__)
+        worst = max(worst, abs(offsets[code]))
+    return worst
+
+
+# Noise
+
+def input_noise(frequency, channel):
+    """Input-referred current noise density in A/rtHz.
+
+    The input stage's own sources sit at the input, and A1's voltage noise and M12's own
+    noise grow with Cin.
+    The followers' sources and the load enter after the current division, so they are
+    referred back through it. The gate lines move every source at once, so their noise
+    comes from one run of the bias cell with each line's summed effect on the channel.
+    """
+    noise = channel.noise
+    frequency = np.asarray(frequency, float)
+    s = 2j * math.pi * frequency
+    grid = np.asarray(noise["frequency"], float)
+
+    def density(name):
+        return np.interp(np.log10(frequency), np.log10(grid), np.asarray(noise[name], float))
+
+    load = 4 * BOLTZMANN * (channel.temp + KELVIN) / channel.rload
+    stage = density("input_stage_sq") + density("input_stage_c2") * channel.cin ** 2
+    if np.any(stage <= 0):
+        raise ValueError("the input stage's noise turns negative at the model's input capacitance")
+    division = np.abs(current_division(s, channel))
+    after = (density("follower_p") ** 2 + density("follower_n") ** 2 + load) / division ** 2
+    return np.sqrt(stage + after + density("gate_lines") ** 2)
+
+
+def split_input_noise(frequency, quiet, loaded, cpar, cload):
+    """(S_i, K) of the input stage, so that its input-referred density is S_i + K C^2 with C all at in.
+
+    A1's voltage noise and M12's own noise reach the output through the current in the input
+    capacitance, so their part grows as C^2. Two runs, without and with cload added to the
+    block's own cpar, give both terms at each frequency. K may fall below zero where the
+    terms correlate.
+    """
+    quiet, loaded = np.asarray(quiet, float) ** 2, np.asarray(loaded, float) ** 2
+    if quiet.shape != loaded.shape or not np.all(np.isfinite(loaded)) or not np.all(np.isfinite(quiet)):
+        raise ValueError("the input stage's noise runs differ in length or hold no numbers")
+    slope = (loaded - quiet) / ((cload + cpar) ** 2 - cpar ** 2)
+    return quiet - slope * cpar ** 2, slope
+
+
+# Distortion
+
+def thd(curve_input, curve_output, bias, amplitude, frequency, channel, order=3, harmonics=5):
+    """THD of a sine through the static curve, fitted by a polynomial, then the linear response.
+
+    The curve maps photocurrent to output; the sine of the given amplitude sits on the bias.
+    """
+    curve_input, curve_output = np.asarray(curve_input, float), np.asarray(curve_output, float)
+    if curve_input.size <= order + 1 or not np.all(np.isfinite(curve_output)):
+        raise ValueError("the DC curve has too few or unfinished points for the fit")
+    if bias - amplitude < curve_input.min() - 1e-12 or bias + amplitude > curve_input.max() + 1e-12:
+        raise ValueError("the sine leaves the range of the DC curve")
+    polynomial = np.polynomial.Polynomial.fit(curve_input, curve_output, order)
+    samples = 1024
+    phase = 2 * math.pi * np.arange(samples) / samples
+    spectrum = np.fft.rfft(polynomial(bias + amplitude * np.sin(phase))) / samples
+    response = transimpedance(frequency * np.arange(1, harmonics + 1), channel)
+    response = np.abs(response) / abs(transimpedance([frequency * 1e-3], channel)[0])
+    lines = np.abs(spectrum[1:harmonics + 1]) * response
+    return math.sqrt(np.sum(lines[1:] ** 2)) / lines[0] * 100
