@@ -57,3 +57,9 @@ clean:
 # untrimmed offset over 50 mismatch samples at tt, outside CI
 offset-spread: build
 	signoff sim signoff/sutiva.toml trim --corner tt --samples 50 --at temp=27 --at vdd=3.3 --out build/offset_spread
+
+# datasheet plots, read from a finished sign-off run
+SIGNOFF_RUN ?= build/signoff/sutiva
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) doc/datasheet_plots.py $(SIGNOFF_RUN)

@@ -39,6 +39,26 @@ def polygons(path):
     return found, tops[0].bounding_box()
 
 
+def draw_cell(axis, path, cell, fontsize=9):
+    """Draw the shown layers of one GDS into axis, titled with the cell's size."""
+    found, box = polygons(path)
+    for _, key, colour in SHOWN:
+        if key in found:
+            axis.add_collection(PolyCollection(found[key], facecolors=colour, edgecolors="none", alpha=0.55))
+    (left, bottom), (right, top) = box
+    axis.set_xlim(left - 1, right + 1)
+    axis.set_ylim(bottom - 1, top + 1)
+    axis.set_aspect("equal")
+    axis.set_title(f"{cell}, {right - left:.1f} x {top - bottom:.1f} um", fontsize=fontsize)
+    axis.tick_params(labelsize=fontsize - 2)
+
+
+def draw_legend(figure, fontsize=7):
+    """Legend of the shown layers along the bottom of figure."""
+    handles = [plt.Rectangle((0, 0), 1, 1, color=colour, alpha=0.55) for _, _, colour in SHOWN]
+    figure.legend(handles, [name for name, _, _ in SHOWN], loc="lower center", ncol=len(SHOWN), fontsize=fontsize, frameon=False)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plot the drawn cells from their GDS files")
     parser.add_argument("folder", help="folder holding CELL.gds for each drawn cell")
@@ -48,18 +68,8 @@ def main(argv=None):
     figure, axes = plt.subplots(len(CELLS), 1, figsize=(7, 6.5))
     for axis, cell in zip(axes, CELLS):
         print(f"plot: reading {cell}")
-        found, box = polygons(Path(arguments.folder) / f"{cell}.gds")
-        for _, key, colour in SHOWN:
-            if key in found:
-                axis.add_collection(PolyCollection(found[key], facecolors=colour, edgecolors="none", alpha=0.55))
-        (left, bottom), (right, top) = box
-        axis.set_xlim(left - 1, right + 1)
-        axis.set_ylim(bottom - 1, top + 1)
-        axis.set_aspect("equal")
-        axis.set_title(f"{cell}, {right - left:.1f} x {top - bottom:.1f} um", fontsize=9)
-        axis.tick_params(labelsize=7)
-    handles = [plt.Rectangle((0, 0), 1, 1, color=colour, alpha=0.55) for _, _, colour in SHOWN]
-    figure.legend(handles, [name for name, _, _ in SHOWN], loc="lower center", ncol=len(SHOWN), fontsize=7, frameon=False)
+        draw_cell(axis, Path(arguments.folder) / f"{cell}.gds", cell)
+    draw_legend(figure)
     figure.suptitle("Sutiva drawn cells (layout/plot.py from build/gds)", fontsize=10)
     figure.tight_layout(rect=(0, 0.04, 1, 0.97))
     figure.savefig(arguments.out, dpi=110)

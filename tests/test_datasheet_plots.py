@@ -1,0 +1,197 @@
+# Datasheet plot readers
+
+import importlib.util
+from pathlib import Path
+
+import gdstk
+import matplotlib.image
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+SPEC = importlib.util.spec_from_file_location("datasheet_plots", ROOT / "doc/datasheet_plots.py")
+datasheet = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(datasheet)
+
+TIME = np.arange(0, 5e-6 + 1e-10, 1e-9)
+
+
+def write_pulse(root, corner, step):
+    """A pulse run whose out falls by step while lit, with a 40 ns edge."""
+    folder = root / "spec/pulse" / corner
+    folder.mkdir(parents=True)
+    lit = np.where(TIME < 3e-6, 1 - np.exp(-np.clip(TIME - 1e-6, 0, None) / 40e-9),
+                   np.exp(-(TIME - 3e-6) / 40e-9))
+    load = np.full_like(TIME, 1.6)
+    np.savetxt(folder / "pulse.dat", np.column_stack([TIME, load - step * lit, load]),
+               header="time           v(out)         v(vload)", comments=" ", fmt="%.9e")
+
+
+def write_trim(root, run, untrimmed, trimmed):
+    folder = root / "spec/trim" / run
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(
+        f"trim: sample at tt\ntrim_code = 1\noffset_untrimmed_na = {abs(untrimmed):.4f}\n"
+        f"offset_code0_na = {untrimmed:.4f}\noffset_na = {trimmed:.4f}\n")
+
+
+def write_cell(root, cell, width):
+    library = gdstk.Library()
+    top = library.new_cell(cell)
+    top.add(gdstk.rectangle((0, 0), (width, 10), layer=8, datatype=0))
+    folder = root / "cells" / cell
+    folder.mkdir(parents=True)
+    library.write_gds(str(folder / "flat.gds"))
+
+
+def test_noise_reader_known_spectrum():
+    print("checking the noise reader on 3 pA/rtHz with a 10 kHz corner")
+    frequency, density = datasheet.read_noise(CASES / "noise_known.dat")
+    assert len(frequency) == 51
+    assert frequency[0] == pytest.approx(100)
+    assert frequency[-1] == pytest.approx(10e6)
+    assert density[0] == pytest.approx(3e-12 * np.sqrt(101), rel=1e-6)
+    assert density[-1] == pytest.approx(3e-12 * np.sqrt(1.001), rel=1e-6)
+
+
+def test_noise_reader_garbled_fails():
+    with pytest.raises(ValueError, match="noise_garbled.dat:"):
+        datasheet.read_noise(CASES / "noise_garbled.dat")
+
+
+def test_noise_reader_missing_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="noise_0pf.dat"):
+        datasheet.read_noise(tmp_path / "noise_0pf.dat")
+
+
+def test_noise_reader_wrong_header_fails(tmp_path):
+    path = tmp_path / "noise_2pf.dat"
+    path.write_text(" frequency onoise_spectrum\n 1e2 1e-6\n 1e7 1e-6\n")
+    with pytest.raises(ValueError, match="header"):
+        datasheet.read_noise(path)
+
+
+def test_noise_reader_short_band_fails(tmp_path):
+    path = tmp_path / "noise_2pf.dat"
+    path.write_text(" frequency inoise_spectrum\n 1e3 3e-12\n 1e7 3e-12\n")
+    with pytest.raises(ValueError, match="spans"):
+        datasheet.read_noise(path)
+
+
+def test_pulse_reader_orders_corners(tmp_path):
+    print("checking that every pulse run is read, corners in their usual order")
+    write_pulse(tmp_path, "ff_hot", 0.065)
+    write_pulse(tmp_path, "tt", 0.100)
+    write_pulse(tmp_path, "ss_cold", 0.140)
+    runs = datasheet.read_pulses(tmp_path)
+    assert list(runs) == ["tt", "ss_cold", "ff_hot"]
+    time, difference = runs["tt"]
+    assert difference[np.searchsorted(time, 2.9e-6)] == pytest.approx(-0.100, abs=1e-6)
+    assert runs["ss_cold"][1].min() == pytest.approx(-0.140, abs=1e-6)
+
+
+def test_pulse_reader_missing_waveform_fails(tmp_path):
+    write_pulse(tmp_path, "tt", 0.1)
+    (tmp_path / "spec/pulse/ss_hot").mkdir()
+    with pytest.raises(FileNotFoundError, match="ss_hot"):
+        datasheet.read_pulses(tmp_path)
+
+
+def test_pulse_reader_no_runs_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="pulse"):
+        datasheet.read_pulses(tmp_path)
+
+
+def test_offsets_count_each_sample_once_before_trim(tmp_path):
+    print("checking that the offset at code 0 counts once a sample and the trimmed one every run")
+    write_trim(tmp_path, "tt_temp_27.0_vdd_3.3_sample_1", -63.0, 4.0)
+    write_trim(tmp_path, "tt_temp_85.0_vdd_3.6_sample_1", -63.0, 12.0)
+    write_trim(tmp_path, "tt_temp_27.0_vdd_3.3_sample_2", 72.0, 8.0)
+    write_trim(tmp_path, "ss_cold_temp_-20.0_vdd_3.0_sample_1", 41.0, 30.0)
+    untrimmed, trimmed = datasheet.read_offsets(tmp_path)
+    assert sorted(untrimmed) == pytest.approx([-63.0, 41.0, 72.0])
+    assert sorted(trimmed) == pytest.approx([4.0, 8.0, 12.0, 30.0])
+
+
+def test_offsets_missing_figure_fails(tmp_path):
+    write_trim(tmp_path, "tt_temp_27.0_vdd_3.3_sample_1", -63.0, 4.0)
+    folder = tmp_path / "spec/trim/tt_temp_27.0_vdd_3.3_sample_2"
+    folder.mkdir()
+    (folder / "command.log").write_text("trim: no operating point with rshunt=1e+11\n")
+    with pytest.raises(ValueError, match="offset_code0_na"):
+        datasheet.read_offsets(tmp_path)
+
+
+def test_offsets_missing_log_fails(tmp_path):
+    (tmp_path / "spec/trim/tt_sample_1").mkdir(parents=True)
+    with pytest.raises(FileNotFoundError, match="command.log"):
+        datasheet.read_offsets(tmp_path)
+
+
+def test_figure_must_appear_once_and_be_finite():
+    with pytest.raises(ValueError, match="2 values"):
+        datasheet.figure_of("offset_na = 1\noffset_na = 2\n", "offset_na", "log")
+    with pytest.raises(ValueError, match="nan"):
+        datasheet.figure_of("offset_na = nan\n", "offset_na", "log")
+    assert datasheet.figure_of("offset_na_x = 5\noffset_na = -3.5\n", "offset_na", "log") == -3.5
+
+
+def test_plots_are_drawn_at_their_size(tmp_path):
+    print("checking the pulse, offset and layout plots on small runs")
+    write_pulse(tmp_path, "tt", 0.1)
+    write_trim(tmp_path, "tt_temp_27.0_vdd_3.3_sample_1", -63.0, 4.0)
+    write_trim(tmp_path, "tt_temp_27.0_vdd_3.3_sample_2", 72.0, 8.0)
+    for cell, width in zip(datasheet.DRAWN_CELLS, (110, 44, 32)):
+        write_cell(tmp_path, cell, width)
+    plots = tmp_path / "plots"
+    plots.mkdir()
+    datasheet.plot_pulse(tmp_path, plots)
+    datasheet.plot_offset(tmp_path, plots)
+    datasheet.plot_layout(tmp_path, plots)
+    for name in ("pulse.png", "offset.png", "cells.png"):
+        image = matplotlib.image.imread(plots / name)
+        assert image.shape[:2] == (300, 500)
+
+
+def test_wake_plot_reads_the_wake_waveform(tmp_path):
+    print("checking the wake plot on a wake-up with enable at 1 us and valid at 4 us")
+    time = np.linspace(0, 12e-6, 1201)
+    enable = np.where((time >= 1e-6) & (time < 9e-6), 1.2, 0.0)
+    valid = np.where((time >= 4e-6) & (time < 9e-6), 1.2, 0.0)
+    out = 1.6 - 0.1 * (1 - np.exp(-np.clip(time - 2e-6, 0, None) / 0.2e-6))
+    folder = tmp_path / "spec/wake/tt"
+    folder.mkdir(parents=True)
+    np.savetxt(folder / "wake", np.column_stack([time, enable, valid, out, np.full_like(time, 1.6)]))
+    datasheet.plot_wake(tmp_path, tmp_path)
+    assert matplotlib.image.imread(tmp_path / "wake.png").shape[:2] == (300, 500)
+
+
+def test_wake_plot_garbled_waveform_fails(tmp_path):
+    folder = tmp_path / "spec/wake/tt"
+    folder.mkdir(parents=True)
+    (folder / "wake").write_bytes((CASES / "wake_garbled").read_bytes())
+    with pytest.raises(ValueError):
+        datasheet.plot_wake(tmp_path, tmp_path)
+
+
+def test_layout_missing_cell_fails(tmp_path):
+    write_cell(tmp_path, "input_stage", 110)
+    with pytest.raises(FileNotFoundError, match="follower_p"):
+        datasheet.plot_layout(tmp_path, tmp_path)
+
+
+def test_main_names_every_missing_run(tmp_path, capsys):
+    print("checking that a run with pulse results alone fails and names the rest")
+    write_pulse(tmp_path, "tt", 0.1)
+    assert datasheet.main([str(tmp_path), "--plots", str(tmp_path / "plots")]) == 1
+    errors = capsys.readouterr().err
+    assert (tmp_path / "plots/pulse.png").is_file()
+    for missing in ("wake", "trim", "noise", "input_stage", "model"):
+        assert missing in errors
+    assert "5 of 6 plots missing" in errors
+
+
+def test_main_without_a_run_fails(tmp_path, capsys):
+    assert datasheet.main([str(tmp_path / "nothing")]) == 1
+    assert "no sign-off run" in capsys.readouterr().err
