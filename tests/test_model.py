@@ -1,0 +1,192 @@
+"""Channel model and its fits"""
+
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+import sutiva_model as model
+import model as bench
+
+LSB = 40e-9
+
+
+def channel(**changes):
+    """A channel whose node and load poles lie far out, unless changed."""
+    base = model.Channel(current_gain=1.0, rload=1e5, gm12=100e-6, a1_dc=1e5, a1_unity_hz=2e6,
+                         a1_pole2_hz=1e12, a1_zero_hz=1e13, cin=2e-12, rd=30, cd=1e-15, rn=60, cn=1e-15,
+                         cout=1e-21)
+    return replace(base, **changes)
+
+
+def linear_dac(lsb=LSB, swap=None):
+    """Current sunk at each code of a sign-magnitude DAC, with two magnitude codes swapped if asked."""
+    sink = {code: code * lsb for code in range(-15, 16)}
+    if swap:
+        first, second = swap
+        sink[first], sink[second] = sink[second], sink[first]
+    return sink
+
+
+def test_second_order_bandwidth():
+    print("checking -3 dB of second-order sections")
+    frequency = np.logspace(4, 9, 20000)
+    natural = 5e6
+    for damping, ratio in ((1 / math.sqrt(2), 1.0), (0.5, math.sqrt(0.5 + math.sqrt(1.25)))):
+        s = 2j * math.pi * frequency
+        omega = 2 * math.pi * natural
+        section = omega ** 2 / (s ** 2 + 2 * damping * omega * s + omega ** 2)
+        assert model.bandwidth(frequency, section) == pytest.approx(natural * ratio, rel=1e-3)
+
+
+def test_current_division_as_second_order_with_zero():
+    print("checking the boosted input against its closed form")
+    section = channel()
+    gm, cin, unity = section.gm12, section.cin, 2 * math.pi * section.a1_unity_hz
+    natural = math.sqrt(gm * unity / cin)
+    damping = 0.5 * math.sqrt(gm / (cin * unity))
+    frequency = np.logspace(4, 9, 20000)
+    s = 2j * math.pi * frequency
+    closed = (2 * damping * natural * s + natural ** 2) / (s ** 2 + 2 * damping * natural * s + natural ** 2)
+    assert np.allclose(model.current_division(s, section), closed, rtol=2e-3)
+    assert model.model_bandwidth(section) == pytest.approx(model.bandwidth(frequency, closed), rel=2e-3)
+
+
+def test_load_pole_halves_with_double_capacitance():
+    print("checking the load pole")
+    quick = channel(gm12=1.0, cout=1e-12)
+    slow = channel(gm12=1.0, cout=2e-12)
+    pole = 1 / (2 * math.pi * 1e5 * 1e-12)
+    assert model.model_bandwidth(quick, stop=1e8) == pytest.approx(pole, rel=1e-2)
+    assert model.model_bandwidth(slow, stop=1e8) == pytest.approx(pole / 2, rel=1e-2)
+
+
+def test_error_is_a_magnitude():
+    print("checking the error's sign")
+    assert model.error_pct(60, 100) == pytest.approx(40)
+    assert model.error_pct(140, 100) == pytest.approx(40)
+    with pytest.raises(ValueError):
+        model.error_pct(float("nan"), 100)
+
+
+def test_fit_a1_recovers_known_amplifier():
+    print("fitting a known A1")
+    truth = channel(a1_dc=5e4, a1_unity_hz=2.5e6, a1_pole2_hz=8e6, a1_zero_hz=4e6)
+    frequency = np.logspace(-1, 9, 201)
+    a1 = model.a1_gain(2j * math.pi * frequency, truth)
+    dc, unity, pole2, zero = model.fit_a1(frequency, a1)
+    assert dc == pytest.approx(5e4, rel=1e-3)
+    assert unity == pytest.approx(2.5e6, rel=1e-2)
+    assert pole2 == pytest.approx(8e6, rel=0.1)
+    assert zero == pytest.approx(4e6, rel=0.1)
+
+
+def test_fit_a1_refuses_garbage():
+    frequency = np.logspace(0, 8, 50)
+    with pytest.raises(ValueError):
+        model.fit_a1(frequency, np.full(50, 0.5 + 0j))
+    with pytest.raises(ValueError):
+        model.fit_a1(frequency, np.full(50, np.nan, dtype=complex))
+
+
+def test_offset_against_code_rises_with_the_code():
+    print("checking offset against code")
+    offsets = model.trim_offsets(-173e-9, linear_dac())
+    codes = sorted(offsets)
+    assert all(offsets[high] > offsets[low] for low, high in zip(codes, codes[1:]))
+    assert offsets[4] == pytest.approx(-13e-9)
+    assert model.choose_code(offsets.__getitem__) == 4
+    assert model.choose_code(model.trim_offsets(173e-9, linear_dac()).__getitem__) == -4
+
+
+def test_offset_against_code_needs_every_code():
+    sink = linear_dac()
+    del sink[7]
+    with pytest.raises(ValueError):
+        model.trim_offsets(0.0, sink)
+
+
+def test_trim_residual_of_ideal_and_crossed_dacs():
+    print("checking the residual after trim")
+    assert model.trim_residual(linear_dac()) == pytest.approx(LSB / 2, rel=0.03)
+    # a fault on either side of zero must show
+    assert model.trim_residual(linear_dac(swap=(2, 4))) >= LSB * 0.99
+    assert model.trim_residual(linear_dac(swap=(-2, -4))) >= LSB * 0.99
+
+
+def test_known_cubic_thd():
+    print("checking THD of a known cubic")
+    cubic = 0.02e12
+    current = np.linspace(0, 2e-6, 81)
+    output = (current - 1e-6) + cubic * (current - 1e-6) ** 3
+    amplitude = 1e-6
+    third = cubic * amplitude ** 3 / 4
+    fundamental = amplitude + 3 * cubic * amplitude ** 3 / 4
+    flat = channel(gm12=1.0)
+    assert model.thd(current, output, 1e-6, amplitude, 1e5, flat) == pytest.approx(third / fundamental * 100, rel=1e-3)
+    with pytest.raises(ValueError):
+        model.thd(current, output, 1.5e-6, amplitude, 1e5, flat)
+
+
+def test_noise_of_the_load_alone():
+    print("checking the load's noise")
+    quiet = {"frequency": [1e2, 1e7], "input_stage_sq": [0, 0], "input_stage_c2": [0, 0],
+             "follower_p": [0, 0], "follower_n": [0, 0], "gate_lines": [0, 0]}
+    flat = channel(gm12=1.0, noise=quiet)
+    with pytest.raises(ValueError):
+        model.input_noise([1e5], flat)
+    quiet["input_stage_sq"] = [1e-40, 1e-40]
+    density = model.input_noise([1e5], flat)[0]
+    assert density == pytest.approx(math.sqrt(4 * model.BOLTZMANN * 300.15 / 1e5), rel=1e-3)
+
+
+def test_split_input_noise_known_terms():
+    print("splitting the input stage's noise")
+    frequency = np.array([1e4, 1e5, 1e6])
+    own, growth, cpar, cload = 2e-24, np.array([1e-3, 2e-3, 4e-3]), 0.1e-12, 2e-12
+    quiet = np.sqrt(own + growth * cpar ** 2)
+    loaded = np.sqrt(own + growth * (cpar + cload) ** 2)
+    current, slope = model.split_input_noise(frequency, quiet, loaded, cpar, cload)
+    assert np.allclose(current, own) and np.allclose(slope, growth)
+    with pytest.raises(ValueError):
+        model.split_input_noise(frequency, quiet, loaded[:2], cpar, cload)
+
+
+def test_dc_parameters_sign_of_offset():
+    print("checking the DC fit")
+    current = np.linspace(0, 2e-6, 21)
+    load = -0.99 * (current + 5e-9)
+    output = 1.6 + 1e5 * load
+    gain, rload, offset = bench.dc_parameters(current, output, load)
+    assert gain == pytest.approx(0.99) and rload == pytest.approx(1e5) and offset == pytest.approx(5e-9)
+    gain, rload, offset = bench.dc_parameters(current, 1.6 + 1e5 * (-0.99 * (current - 5e-9)), -0.99 * (current - 5e-9))
+    assert offset == pytest.approx(-5e-9)
+    with pytest.raises(ValueError):
+        bench.dc_parameters(current, output, load * 0.1)
+
+
+def test_read_wrdata_pairs_and_failures(tmp_path):
+    print("reading wrdata files")
+    good = tmp_path / "good"
+    good.write_text(" frequency v(out) v(out) gain\n 1e3 1.0 -0.5 2.0\n 1e4 0.5 -1.0 3.0\n")
+    columns = bench.read_wrdata(good)
+    assert columns["v(out)"][1] == pytest.approx(0.5 - 1.0j)
+    assert columns["gain"][0] == pytest.approx(2.0)
+    garbled = tmp_path / "garbled"
+    garbled.write_text(" frequency gain\n 1e3 abc\n")
+    with pytest.raises(ValueError):
+        bench.read_wrdata(garbled)
+    short = tmp_path / "short"
+    short.write_text(" frequency gain\n 1e3\n")
+    with pytest.raises(ValueError):
+        bench.read_wrdata(short)
+    with pytest.raises(FileNotFoundError):
+        bench.read_wrdata(tmp_path / "missing")
+
+
+def test_figures_from_a_log():
+    log = "level_d = 2.45\nnoise\nlevel_n = 0.91\nlevel_n = 0.92\n"
+    assert bench.figures(log, ["level_d", "level_n"]) == {"level_d": 2.45, "level_n": 0.92}
+    with pytest.raises(ValueError):
+        bench.figures(log, ["level_out"])
