@@ -29,7 +29,16 @@ for stage in synth floorplan place cts route finish; do
 done
 echo "flow: finished in $(( $(date +%s) - start )) s"
 
-# Print slack and violations
+# Report leakage at each corner from the final database
+if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    RUN_SCRIPT="$root/flow/idle_power.tcl" RUN_LOG_NAME_STEM=6_idle_power run >> "$work/flow.log" 2>&1; then
+  tail -n 30 "$work/flow.log" >&2
+  echo "flow: power report failed, see build/flow/flow.log" >&2
+  exit 1
+fi
+echo "flow: leakage reported at each corner"
+
+# Print slack, violations and idle current
 design=ihp-sg13g2/sutiva_sequencer/base
 python3 "$root/flow/flow_figures.py" "$work/reports/$design" "$work/results/$design" \
   "$work/logs/$design"
