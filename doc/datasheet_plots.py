@@ -2,11 +2,14 @@
 # Datasheet plots from a sign-off run
 
 import argparse
+import csv
 import importlib.util
 import json
 import math
 import re
 import sys
+import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -18,8 +21,10 @@ from matplotlib.ticker import FormatStrFormatter
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import pulse
 import settling
+import sutiva_model
 
 SCRIPT = "doc/datasheet_plots.py"
 DEFAULT_RUN = "build/signoff/sutiva"
@@ -31,6 +36,35 @@ NOISE_COLUMNS = ("frequency", "inoise_spectrum")
 NOISE_FILES = (("0 pF", "noise_0pf.dat"), ("2 pF", "noise_2pf.dat"))
 NOISE_BAND = (100.0, 10e6)
 DRAWN_CELLS = ("input_stage", "follower_p", "follower_n")
+PHOTODIODES = (0, 0.5e-12, 1e-12, 1.5e-12, 2e-12)
+MODEL_PHOTODIODE = 2e-12
+DATASHEET = "doc/datasheet.md"
+EXTRACTED = "extracted core"
+MODEL = "model"
+CHARACTERISTICS = (
+    ("transimpedance_typical", "Transimpedance", "0 to 2 uA, 100 kOhm load, tt", EXTRACTED),
+    ("current_gain", "Current gain", "0 to 2 uA", EXTRACTED),
+    ("input_resistance", "Input resistance", "DC, 0 to 2 uA", EXTRACTED),
+    ("input_at_vref", "Input level from VREF", "0 to 2 uA", EXTRACTED),
+    ("bandwidth", "Bandwidth, -3 dB", "2 pF, 0 to 2 uA", EXTRACTED),
+    ("phase_margin", "Phase margin of the boosted loop", "0 to 2 pF", EXTRACTED),
+    ("input_noise", "Input-referred noise", "100 kHz, 2 pF", EXTRACTED),
+    ("pulse_overshoot", "Pulse overshoot", "1 uA step, 2 pF", EXTRACTED),
+    ("pulse_settling", "Pulse settling to 1%", "1 uA step, 2 pF", EXTRACTED),
+    ("untrimmed_offset_spread", "Offset before trim, one sigma", "code 0, 27 C, 3.3 V", EXTRACTED),
+    ("offset_trimmed", "Offset after trim", "code chosen at 27 C, 3.3 V; -20 to 85 C, 3.0 to 3.6 V", EXTRACTED),
+    ("trim_step", "Trim step", "in at 1.0 V", EXTRACTED),
+    ("trim_dnl", "Trim DNL", "in at 1.0 V", EXTRACTED),
+    ("wake_time", "Wake-up, enable to output within 1%", "1 uA, 2 pF, with the sequencer", EXTRACTED),
+    ("valid_after_settling", "valid after the output settles", "codes +15, -15, +1", EXTRACTED),
+    ("active_power", "Active power", "tt, 3.3 V", EXTRACTED),
+    ("powerdown_current", "Power-down current", "85 C, sequencer not counted", EXTRACTED),
+    ("model_bandwidth", "Model bandwidth error", "1 uA, 2 pF", MODEL),
+    ("model_thd", "THD", "1 uA, 100 kHz", MODEL),
+    ("model_trim_residual", "Offset left by the trim procedure", "over the trim range", MODEL),
+)
+# Reference paper, Table 2: its FOM column agrees with eq. 10 only with the power in watts
+PAPER = {"bandwidth_hz": 9.6e6, "gain_dbohm": 99.9, "photodiode_pf": 2, "noise_pa": 8.52, "power_mw": 0.0936, "fom": 7.6e11}
 TRIM_RUN = re.compile(r"^(?P<corner>.+?)(?:_temp_\S+?)?(?:_vdd_\S+?)?_sample_(?P<sample>\d+)$")
 
 
@@ -260,17 +294,153 @@ def plot_layout(root, plots):
     figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.legends[-1].set_bbox_to_anchor((0.5, 0.03))
     figure.text(0.01, 0.01, f"{SCRIPT} with layout/plot.py from {shown(Path(root) / 'cells')}", fontsize=5, color="0.4")
-    out = Path(plots) / "cells.png"
+    out = Path(plots) / "layout.png"
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
     print(f"datasheet: wrote {shown(out)}")
 
 
+def read_model(root, corner="tt"):
+    """(channel, parameters) that the model bench fitted at one corner."""
+    path = run_file(root, "model", corner, "model_params.json")
+    try:
+        data = json.loads(path.read_text())
+        return sutiva_model.Channel.from_json(data["channel"]), data
+    except (KeyError, TypeError, json.JSONDecodeError) as error:
+        raise ValueError(f"{path}: not a model fit ({error})") from None
+
+
 def plot_transimpedance(root, plots):
     """Transimpedance against frequency for 0 to 2 pF, from the Python model at tt."""
-    path = run_file(root, "model", "tt", "model_params.json")
-    json.loads(path.read_text())
-    raise NotImplementedError(f"{path}: the Python model that draws the transimpedance from these parameters is not built yet")
+    channel, _ = read_model(root)
+    frequency = np.logspace(3, 8, 400)
+    figure, axis = new_figure()
+    for photodiode in PHOTODIODES:
+        shifted = replace(channel, cin=channel.cin - MODEL_PHOTODIODE + photodiode)
+        gain = 20 * np.log10(np.abs(sutiva_model.transimpedance(frequency, shifted)))
+        axis.semilogx(frequency, gain, linewidth=0.9, label=f"{photodiode * 1e12:g} pF")
+    axis.set_ylim(80, 106)
+    axis.set_xlabel("frequency (Hz)", fontsize=8)
+    axis.set_ylabel("transimpedance (dBOhm)", fontsize=8)
+    axis.set_title("Transimpedance, Python model fitted at tt", fontsize=9)
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=6)
+    finish(figure, Path(root) / "spec/model/tt", Path(plots) / "transimpedance.png")
+
+
+# Tables of the datasheet, written between their markers in doc/datasheet.md
+
+def read_values(root):
+    """Rows of spec/values.csv: (row, where, value, unit)."""
+    path = Path(root) / "spec" / "values.csv"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: the sign-off run wrote no values")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or not {"row", "where", "value", "unit"} <= set(rows[0]):
+        raise ValueError(f"{path}: not a table of row, where, value and unit")
+    values = []
+    for number, row in enumerate(rows, start=2):
+        try:
+            values.append((row["row"], row["where"], float(row["value"]), row["unit"]))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {row['value']!r} is not a number") from None
+    return values
+
+
+def spread(values, row):
+    """(least, typical, greatest, unit) of a row; typical is the median of its values at tt."""
+    found = [(where, value, unit) for name, where, value, unit in values if name == row]
+    if not found:
+        raise ValueError(f"the run holds no value of {row}")
+    numbers = [value for _, value, _ in found]
+    typical = [value for where, value, _ in found if where.split()[0] == "tt"]
+    return min(numbers), float(np.median(typical)) if typical else None, max(numbers), found[0][2]
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def characteristics_table(values, run):
+    lines = [f"From {run}. The source column says what was simulated: the extracted layout of the core "
+             "(input_stage, follower_p, follower_n) with the schematics of bias, the level shifters and "
+             "the trim DAC, or the Python model fitted to those blocks.", "",
+             "| Parameter | Conditions | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
+    for row, parameter, conditions, source in CHARACTERISTICS:
+        least, typical, greatest, unit = spread(values, row)
+        lines.append(f"| {parameter} | {conditions} | {number(least)} | {number(typical)} | {number(greatest)} | {unit} | {source} |")
+    return lines
+
+
+def pulse_table(values, run):
+    lines = [f"From {run}, pulse bench, extracted core.", "",
+             "| Corner | Overshoot (%) | Settling to 1% (us) |", "|---|---|---|"]
+    overshoot = {where: value for name, where, value, _ in values if name == "pulse_overshoot"}
+    settling = {where: value for name, where, value, _ in values if name == "pulse_settling"}
+    if set(overshoot) != set(settling) or not overshoot:
+        raise ValueError("the run lacks the pulse figures of some corner")
+    for corner in sorted(overshoot, key=corner_order):
+        lines.append(f"| {corner} | {overshoot[corner]:.1f} | {settling[corner]:.3f} |")
+    return lines
+
+
+def trim_table(root):
+    channel, data = read_model(root)
+    sink = {int(code): value for code, value in data["dac_sink"].items()}
+    if sorted(sink) != list(range(-15, 16)):
+        raise ValueError("the model fit lacks some trim codes")
+    lines = ["From the Python model fitted at tt in the same run. A positive code sinks current from in, "
+             "which moves the output as a photocurrent does.", "",
+             "| Code | Current sunk from in (nA) | Code | Current sunk from in (nA) |", "|---|---|---|---|"]
+    for code in range(0, 16):
+        lines.append(f"| {code:+d} | {sink[code] * 1e9:.1f} | {-code:+d} | {sink[-code] * 1e9:.1f} |")
+    return lines
+
+
+def merit_table(values, run):
+    """The figure of merit of the reference paper's eq. 10 from the worst-corner figures."""
+    bandwidth = spread(values, "bandwidth")[0] * 1e6
+    gain = 10 ** (spread(values, "transimpedance_typical")[1] / 20)
+    noise = spread(values, "input_noise")[2]
+    power = spread(values, "active_power")[2] * 1e-3
+    ours = merit(bandwidth, gain, PAPER["photodiode_pf"], noise, power)
+    paper = merit(PAPER["bandwidth_hz"], 10 ** (PAPER["gain_dbohm"] / 20), PAPER["photodiode_pf"], PAPER["noise_pa"], PAPER["power_mw"])
+    return [f"From {run} (worst corner of each figure, extracted core).", "",
+            "| | Bandwidth (MHz) | Gain (dBOhm) | Photodiode (pF) | Noise (pA/rtHz) | Power (uW) | FOM, eq. 10 | FOM, as the paper's Table 2 |",
+            "|---|---|---|---|---|---|---|---|",
+            f"| Sutiva | {bandwidth / 1e6:.2f} | {20 * math.log10(gain):.2f} | {PAPER['photodiode_pf']:g} | {noise:.2f} | {power * 1e3:.1f} | {ours:.2g} | {ours * 1e3:.2g} |",
+            f"| Reference paper | {PAPER['bandwidth_hz'] / 1e6:.1f} | {PAPER['gain_dbohm']:.1f} | {PAPER['photodiode_pf']:g} | {PAPER['noise_pa']:.2f} | {PAPER['power_mw'] * 1e3:.1f} | {paper:.2g} | {PAPER['fom']:.2g} |"]
+
+
+def merit(bandwidth_hz, gain_ohm, photodiode_pf, noise_pa, power_mw):
+    """sqrt(BW) R CPD / (noise P), BW in Hz, R in Ohm, CPD in pF, noise in pA/rtHz, P in mW."""
+    if min(bandwidth_hz, gain_ohm, photodiode_pf, noise_pa, power_mw) <= 0:
+        raise ValueError("every figure of merit term must be positive")
+    return math.sqrt(bandwidth_hz) * gain_ohm * photodiode_pf / (noise_pa * power_mw)
+
+
+def fill(text, name, lines):
+    """Replace the lines between a table's markers."""
+    begin, end = f"<!-- begin {name}: generated by {SCRIPT} -->", f"<!-- end {name} -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ValueError(f"the datasheet has no single pair of markers for {name}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n" + "\n".join(lines) + "\n" + end + tail
+
+
+def write_tables(root, datasheet):
+    values = read_values(root)
+    stamp = time.strftime("%Y-%m-%d", time.gmtime((Path(root) / "spec" / "values.csv").stat().st_mtime))
+    run = f"the sign-off run of {stamp} (`signoff run signoff/sutiva.toml`, as .ci/run runs it)"
+    text = Path(datasheet).read_text()
+    for name, lines in (("characteristics", characteristics_table(values, run)), ("pulse", pulse_table(values, run)),
+                        ("trim", trim_table(root)), ("merit", merit_table(values, run))):
+        text = fill(text, name, lines)
+    Path(datasheet).write_text(text)
+    print(f"datasheet: wrote the tables of {shown(datasheet)}")
 
 
 PLOTS = (
@@ -287,6 +457,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="draw the datasheet plots from a finished sign-off run")
     parser.add_argument("folder", nargs="?", default=DEFAULT_RUN, help=f"sign-off output folder (default {DEFAULT_RUN})")
     parser.add_argument("--plots", default="doc/plots", help="folder for the PNG files")
+    parser.add_argument("--datasheet", default=DATASHEET, help="datasheet whose tables are filled")
     arguments = parser.parse_args(argv)
 
     root = Path(arguments.folder)
@@ -306,8 +477,14 @@ def main(argv=None):
         except (OSError, ValueError, NotImplementedError) as error:
             print(f"datasheet: no {name} plot: {error}", file=sys.stderr)
             failed.append(name)
+    print("datasheet: writing the tables")
+    try:
+        write_tables(root, arguments.datasheet)
+    except (OSError, ValueError) as error:
+        print(f"datasheet: no tables: {error}", file=sys.stderr)
+        failed.append("tables")
     if failed:
-        print(f"datasheet: {len(failed)} of {len(PLOTS)} plots missing ({', '.join(failed)})", file=sys.stderr)
+        print(f"datasheet: {len(failed)} parts missing ({', '.join(failed)})", file=sys.stderr)
         return 1
     return 0
 
