@@ -10,7 +10,17 @@ NGSPICE := ngspice -b
 
 all: build typical
 
-build: sizing sequencer-cosim layout
+build: python-packages sizing sequencer-cosim layout
+
+# Python packages of requirements.txt, installed once for each change of the list
+.PHONY: python-packages
+python-packages: build/.requirements
+
+build/.requirements: requirements.txt
+	mkdir -p build
+	@echo "python: installing the packages of requirements.txt"
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 include mk/sequencer.mk
 include mk/layout.mk
@@ -24,7 +34,7 @@ build/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 # gm/ID tables and their plot
 sizing: build/sizing/gmid_tables.csv
 
-build/sizing/gmid_tables.csv: sizing/gmid.sp sizing/gmid.py build/.spiceinit
+build/sizing/gmid_tables.csv: sizing/gmid.sp sizing/gmid.py build/.spiceinit | build/.requirements
 	mkdir -p build/sizing
 	@echo "sizing: sweeping sg13_hv devices"
 	$(NGSPICE) sizing/gmid.sp > build/sizing/gmid.log 2>&1
@@ -37,7 +47,7 @@ typical: build
 	@cat build/signoff/sutiva.sim.$(subst $(eval ) ,+,$(TYPICAL_BENCHES))/spec/table.md
 
 # own measurement code
-unit:
+unit: python-packages
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the open items are printed first, the verdict last
@@ -61,5 +71,5 @@ offset-spread: build
 # datasheet plots, read from a finished sign-off run
 SIGNOFF_RUN ?= build/signoff/sutiva
 .PHONY: datasheet
-datasheet:
+datasheet: python-packages
 	$(PYTHON) doc/datasheet_plots.py $(SIGNOFF_RUN)

@@ -222,7 +222,7 @@ def plot_wake(root, plots):
     top.plot(elapsed, out[shown_part], linewidth=0.9, label="out")
     top.plot(elapsed, load[shown_part], linewidth=0.7, linestyle="--", color="0.5", label="vload")
     top.set_ylabel("out (V)", fontsize=8)
-    top.set_title("Wake-up at 1 uA with 2 pF, tt", fontsize=9)
+    top.set_title("Wake-up at 1 uA with 2 pF and trim code +15, tt", fontsize=9)
     top.legend(fontsize=6)
     bottom.plot(elapsed, valid[shown_part], linewidth=0.9, color="tab:green", label="valid")
     bottom.set_ylabel("valid (V)", fontsize=8)
@@ -360,7 +360,13 @@ def spread(values, row):
 
 
 def number(value):
-    return "" if value is None else f"{value:.4g}"
+    return "" if value is None else f"{value:.5g}"
+
+
+def power_of_ten(value):
+    """A positive number as '1.7 x 10^9'."""
+    exponent = math.floor(math.log10(value))
+    return f"{value / 10 ** exponent:.1f} x 10^{exponent}"
 
 
 def characteristics_table(values, run):
@@ -393,8 +399,9 @@ def trim_table(root):
         raise ValueError("the model fit lacks some trim codes")
     lines = ["From the Python model fitted at tt in the same run. A positive code sinks current from in, "
              "which moves the output as a photocurrent does.", "",
+             f"At code 0 the DAC sinks {sink[0] * 1e9:.1f} nA.", "",
              "| Code | Current sunk from in (nA) | Code | Current sunk from in (nA) |", "|---|---|---|---|"]
-    for code in range(0, 16):
+    for code in range(1, 16):
         lines.append(f"| {code:+d} | {sink[code] * 1e9:.1f} | {-code:+d} | {sink[-code] * 1e9:.1f} |")
     return lines
 
@@ -410,8 +417,8 @@ def merit_table(values, run):
     return [f"From {run} (worst corner of each figure, extracted core).", "",
             "| | Bandwidth (MHz) | Gain (dBOhm) | Photodiode (pF) | Noise (pA/rtHz) | Power (uW) | FOM, eq. 10 | FOM, as the paper's Table 2 |",
             "|---|---|---|---|---|---|---|---|",
-            f"| Sutiva | {bandwidth / 1e6:.2f} | {20 * math.log10(gain):.2f} | {PAPER['photodiode_pf']:g} | {noise:.2f} | {power * 1e3:.1f} | {ours:.2g} | {ours * 1e3:.2g} |",
-            f"| Reference paper | {PAPER['bandwidth_hz'] / 1e6:.1f} | {PAPER['gain_dbohm']:.1f} | {PAPER['photodiode_pf']:g} | {PAPER['noise_pa']:.2f} | {PAPER['power_mw'] * 1e3:.1f} | {paper:.2g} | {PAPER['fom']:.2g} |"]
+            f"| Sutiva | {bandwidth / 1e6:.2f} | {20 * math.log10(gain):.2f} | {PAPER['photodiode_pf']:g} | {noise:.2f} | {power * 1e3:.1f} | {power_of_ten(ours)} | {power_of_ten(ours * 1e3)} |",
+            f"| Reference paper | {PAPER['bandwidth_hz'] / 1e6:.1f} | {PAPER['gain_dbohm']:.1f} | {PAPER['photodiode_pf']:g} | {PAPER['noise_pa']:.2f} | {PAPER['power_mw'] * 1e3:.1f} | {power_of_ten(paper)} | {power_of_ten(PAPER['fom'])} |"]
 
 
 def merit(bandwidth_hz, gain_ohm, photodiode_pf, noise_pa, power_mw):

@@ -144,8 +144,8 @@ Second review of the plan
      - ``offset_na`` is printed as a magnitude. The model's
        ``bw_err_pct`` will be printed as a magnitude too.
      - ``tests/test_trim.py`` prints -150 nA as 150 nA and tests the search
-       with offsets of both signs. The model is not built yet and is listed
-       as open.
+       with offsets of both signs. ``tests/test_model.py`` reads a model 40%
+       low and 40% high both as an error of 40%.
 
 Review of the first circuit
 ---------------------------
@@ -220,9 +220,11 @@ Review of the layout, model and datasheet plan
        the block, in cascade with the follower and load poles. gm12 and A1
        are measured from small-signal runs, since an extracted netlist has
        no operating-point probes.
-     - Open: covered by the model's work (``model_bandwidth`` at every
-       corner and the model's known-answer tests). The model is not built
-       yet.
+     - Row ``model_bandwidth`` at every corner (2.9 to 7.5% from the
+       model bench). ``tests/test_model.py`` checks the current division
+       against its closed form with a zero at A1's unity-gain frequency, the
+       -3 dB frequency of second-order sections of known damping, and the
+       fit of A1 on a known amplifier.
    * - L2
      - serious
      - Once input_stage is drawn, a fault that patches only its schematic
@@ -238,8 +240,11 @@ Review of the layout, model and datasheet plan
        it.
      - The planted fault that must move a model figure is caught by an own
        row on one of the model's own figures with a design-target limit.
-     - Open: covered by the model's work and its planted fault. Not built
-       yet.
+     - Row ``model_trim_residual`` (at most 30 nA, half a step of 60 nA)
+       holds the largest offset that the trim procedure leaves on the model
+       over the trim range. The planted fault ``trim_dac_crossed_select``
+       crosses the select lines of two DAC branches and raises it from
+       20 nA to 60 nA at tt.
    * - L4
      - moderate
      - The kit's KLayout LVS deck is not run.

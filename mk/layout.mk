@@ -5,12 +5,7 @@ DRAWN_CELLS := input_stage follower_p follower_n
 .PHONY: layout
 layout: $(foreach cell,$(DRAWN_CELLS),$(if $(wildcard layout/$(cell).py),build/gds/$(cell).gds))
 
-build/gds/%.gds: layout/%.py layout/cells.py
+build/gds/%.gds: layout/%.py layout/cells.py | build/.requirements
 	mkdir -p build/gds
 	@echo "layout: drawing $*"
 	$(PYTHON) layout/$*.py build/gds/$*.gds
-
-# plot of the drawn cells for the README and the datasheet
-.PHONY: layout-plot
-layout-plot: layout
-	$(PYTHON) layout/plot.py build/gds --out doc/plots/layout.png

@@ -241,3 +241,9 @@ def test_fill_needs_its_markers():
     assert "new" in filled and "old" not in filled and filled.startswith("head") and filled.endswith("tail\n")
     with pytest.raises(ValueError):
         datasheet.fill(text, "pulse", ["new"])
+
+
+def test_power_of_ten():
+    assert datasheet.power_of_ten(1.65e12) == "1.6 x 10^12"
+    assert datasheet.power_of_ten(7.6e11) == "7.6 x 10^11"
+    assert datasheet.power_of_ten(2.0) == "2.0 x 10^0"

@@ -22,30 +22,38 @@ Every device is an sg13_hv MOS transistor on a 3.3 V supply, and the 1.2 V contr
 
 ## Results
 
-The figures below come from the whole CI run (`bash .ci/run` in a clean clone, which runs `signoff run` on every configuration) at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). input_stage, follower_p and follower_n are simulated from their extracted layouts (capacitance only), and bias, level_shifter and trim_dac from their schematics with estimated wire loads, so every row that uses the core reads "extracted". signoff's own table calls these rows "met on the schematic", because part of the circuit is still schematic. Each figure is the worst value over the corners where the row applies. The run took 24 minutes and 154 core-minutes on 8 cores. No run on 2 cores was timed.
+The figures below come from `signoff run signoff/sutiva.toml --release`, the same run that CI makes with `make test`, at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). It ended in SIGNOFF PASS, as did the three cell configurations. input_stage, follower_p and follower_n are simulated from their extracted layouts (capacitance only), and bias, level_shifter and trim_dac from their schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic", because part of the circuit is still schematic. The model rows come from the Python model, fitted at each corner to runs of the same blocks. Each figure is the worst value over the corners where the row applies. `doc/datasheet.md` gives the least, typical and greatest values with their plots.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Transimpedance, 0 to 2 uA | 99.5 to 100.5 dBOhm | 100.01 dBOhm | tt | extracted |
-| Current gain, 0 to 2 uA | 0.97 to 1.03 | 0.99999 | ss, 85 C | extracted |
-| Input resistance at DC | 10 Ohm at most | 0.155 Ohm | ss, 85 C | extracted |
-| -3 dB bandwidth with 2 pF | 1 MHz at least | 7.33 MHz | ss, 85 C | extracted |
-| Phase margin of the boosted loop, 0 to 2 pF, M12 at 4.4 and 7.6 uA | 45 deg at least | 65.5 deg | ff, 85 C | extracted |
-| Follower overshoot in the cascode currents | 15% at most | 6.3% | ff, -20 C | extracted |
-| Input noise at 100 kHz with 2 pF | 10 pA/rtHz at most | 2.79 pA/rtHz | ff, 85 C | extracted |
-| Offset after trim, 12 samples, -20 to 85 C, 3.0 to 3.6 V | 80 nA at most | 34.6 nA | ss, 85 C, 3.6 V, sample 4 | extracted |
-| Untrimmed offset, sigma of 12 samples | 120 nA at most | 93.0 nA | ff | extracted |
-| Wake-up to valid at 1 uA with 2 pF, codes +15, -15 and +1 | 5 us at most | 4.05 us | every corner | extracted |
-| valid after out has settled | 0 us at least | 0.21 us | ff, 85 C | extracted |
-| out above vload through wake-ups and power-downs, with light and dark | 100 mV at most | 80 mV | ff, 85 C | extracted |
-| out below vload through wake-ups and power-downs, with light and dark | 400 mV at most | 291 mV | ss, -20 C | extracted |
-| Lowest level of in through wake-ups and power-downs | 0.6 V at least | 0.87 V | ss, -20 C | extracted |
-| Active power | 200 uW at most | 117.5 uW | tt | extracted |
-| Power-down current at 85 C (stretch) | 100 nA at most | 19.4 nA | ff, 85 C | extracted |
+| Transimpedance, 0 to 2 uA | 99.5 to 100.5 dBOhm | 100.01 dBOhm | tt | extracted core |
+| Current gain, 0 to 2 uA | 0.97 to 1.03 | 0.99999 | ss, 85 C | extracted core |
+| Input resistance at DC | 10 Ohm at most | 0.155 Ohm | ss, 85 C | extracted core |
+| -3 dB bandwidth with 2 pF | 1 MHz at least | 7.33 MHz | ss, 85 C | extracted core |
+| Phase margin of the boosted loop, 0 to 2 pF, M12 at 4.4 and 7.6 uA | 45 deg at least | 65.5 deg | ff, 85 C | extracted core |
+| Follower overshoot in the cascode currents | 15% at most | 6.3% | ff, -20 C | extracted core |
+| Input noise at 100 kHz with 2 pF | 10 pA/rtHz at most | 2.79 pA/rtHz | ff, 85 C | extracted core |
+| Offset after trim, 12 samples, -20 to 85 C, 3.0 to 3.6 V | 80 nA at most | 32.4 nA | ff, -20 C, 3.6 V, sample 10 | extracted core |
+| Untrimmed offset, sigma of 12 samples | 120 nA at most | 94.5 nA | ff, -20 C, 3.0 V | extracted core |
+| Wake-up to valid at 1 uA with 2 pF, codes +15, -15 and +1 | 5 us at most | 4.05 us | every corner | extracted core |
+| valid after out has settled | 0 us at least | 0.21 us | ff, 85 C | extracted core |
+| out above vload through wake-ups and power-downs, with light and dark | 100 mV at most | 80 mV | ff, 85 C | extracted core |
+| out below vload through wake-ups and power-downs, with light and dark | 400 mV at most | 291 mV | ss, -20 C | extracted core |
+| Lowest level of in through wake-ups and power-downs | 0.6 V at least | 0.87 V | ss, -20 C | extracted core |
+| Pulse settling to 1% after a 1 uA step with 2 pF | 1 us at most | 0.30 us | ss, 85 C | extracted core |
+| Pulse overshoot with 2 pF (stretch, a design target) | 15% at most | 20.3%, missed at tt and both ff corners | ff, 85 C | extracted core |
+| Active power | 200 uW at most | 117.5 uW | tt | extracted core |
+| Power-down current at 85 C (stretch) | 100 nA at most | 19.4 nA, and about 79 nA more in the sequencer | ff, 85 C | extracted core, and the flow's estimate |
 | Trim step, DNL and settling | 36 to 44 nA, 0.5 LSB, 1 us | 40.15 nA, 0.043 LSB, 0.25 us | ff, 85 C and ss, 85 C | schematic |
+| Model bandwidth against the transistors, 1 uA, 2 pF | 15% at most | 7.5% (2.9% at ss, 85 C) | ff, 85 C | model |
+| THD at 1 uA and 100 kHz (stretch) | 1% at most | 0.00002% | ss, 85 C | model |
+| Offset left by the trim procedure over the trim range | 30 nA at most | 20.5 nA | ff, -20 C | model |
 | Sequencer testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | logic |
-| Sequencer slack with a 5% derate (setup, hold) and route violations | 0 at least, 0 | 77.9 ns, 0.108 ns, 0 | OpenROAD flow | logic |
-| Model bandwidth against the transistors | 15% at most | not built yet | | |
+| Sequencer slack with a 5% derate (setup, hold) and route violations | 0 at least, 0 | 78.5 ns, 0.130 ns, 0 | OpenROAD flow | logic |
+
+The power-down row counts the vdd, vddl and iref pins in ngspice, where the d_cosim sequencer draws nothing. The flow bench adds an estimate of the sequencer's idle current from the leakage in OpenROAD's power report: 78.6 nA with the slow library (1.08 V, 125 C) and 40.3 nA with the fast one (1.32 V, -40 C). With the 19.4 nA above, the power-down account comes to about 98 nA against the stretch limit of 100 nA. The model's noise at 100 kHz with 2 pF agrees with the noise testbench within 1% at tt and ff, 85 C, and the noise testbench lists its five largest contributors at each corner. The offset at code 0 has a sigma of 87 nA over 50 samples at tt with the cells extracted (`make offset-spread`).
+
+Four planted faults are caught: A1 taking its output on the sense side (schematic and layout of input_stage, caught by `input_at_vref`), crossed select lines in the trim DAC (caught by the model's `model_trim_residual`), the sequencer synchronising the fall of enable (caught by `sequencer_bench`) and a unit of follower_n's sink left open in its layout (caught by lvs in `signoff/follower_n.toml`).
 
 Each drawn cell also has a configuration of kind analog of its own (`signoff/CELL.toml`), with drc (the kit's KLayout deck), lvs (Magic and netgen), pex and one row on a testbench of that cell alone at tt, ss, -20 C and ff, 85 C.
 
@@ -57,13 +65,13 @@ Each drawn cell also has a configuration of kind analog of its own (`signoff/CEL
 
 ![Layout of the three drawn cells](doc/plots/layout.png)
 
-The offset at code 0 has a sigma of 87 nA over 50 samples at tt with the cells extracted (`make offset-spread`). The power-down figure counts the vdd, vddl and iref pins in ngspice. The sequencer's own idle current is not in it yet, because d_cosim draws none. `signoff/pending` lists what is not built or not met, with its reason.
+CI (`bash .ci/run` in a clean clone) took 24 minutes and 167 core-minutes on 8 cores with the core drawn, before the model, pulse and noise additions. The release run above took 26 minutes and 184 core-minutes. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason.
 
 ## Not built, and why
 
 - The specification's own script for LU.b and the wide-metal spacing rules is not written. signoff's drc check runs the kit's KLayout deck, which holds both rules, and the project writes no check that signoff makes.
 - The kit's KLayout LVS deck is not run. signoff's lvs check makes the match with Magic and netgen, for the same reason.
-- The Python model, its bandwidth row, the planted fault that moves a model figure, the noise testbench's list of contributors, the sequencer's idle current and the datasheet are open items in `signoff/pending`.
+- The pulse overshoot with 2 pF misses its design target of 15% at tt (15.8%) and at both ff corners (up to 20.3%). The row is a stretch row, and `doc/design_notes.md` gives the cause.
 
 ## Blocks
 
@@ -82,14 +90,14 @@ Every device is sized from the project's own gm/ID tables (`make sizing`, plot i
 
 ## Using it
 
-You need the tools of the `chip` machine: ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Two commands cover the work:
+You need the tools of the `chip` machine: ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with pip, and `signoff`, the project's sign-off command. `make` and `make test` install the Python packages of `requirements.txt` themselves. Two commands cover the work:
 
 | Command | What it does |
 |---|---|
 | `make` | builds the gm/ID tables, the sequencer's d_cosim model and runs the main testbenches at the typical corner, printing their table |
 | `make test` | runs the tests of the project's own measurement code, then `signoff run` on every configuration in `signoff/`, printing the open items first |
 | `make layout` | draws input_stage, follower_p and follower_n into `build/gds` (also part of `make`) |
-| `make layout-plot` | redraws `doc/plots/layout.png` from those GDS files with `layout/plot.py` |
+| `make datasheet` | draws the plots in `doc/plots` and fills the tables of `doc/datasheet.md` from a finished sign-off run (`build/signoff/sutiva`, or `SIGNOFF_RUN=folder`) |
 | `make offset-spread` | runs the trim testbench on 50 mismatch samples at tt, outside CI, and prints the sigma of the offset at code 0 |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in `signoff/pending` with its reason.
@@ -103,8 +111,9 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | sizing | the gm/ID sweep deck and the script that writes its tables |
 | rtl, tb | the sequencer and its Icarus testbenches |
 | flow | the OpenROAD configuration of the sequencer and its script |
-| layout | one gdstk script for each drawn cell, the module they share for placing the kit's PCells, and the layout plot |
+| layout | one gdstk script for each drawn cell, the module they share for placing the kit's PCells, and the drawing code of the layout plot |
+| model | the Python model of the channel |
 | mk | make rules of the sequencer and the layout |
 | signoff | the sign-off configuration, the copy of the locked limits and the open items |
-| doc | the design review table, the design notes and plots |
+| doc | the datasheet and the script that draws its plots and fills its tables, the design review table, the design notes |
 | tests | tests of the measurement code, with their inputs in tests/cases |

@@ -96,6 +96,38 @@ Each drawn cell's own testbench was run once, outside CI, on its extracted netli
 
 Every cell worked and met its row at each crossing. input_stage and follower_n were run again after their last change (the clamp of M12's gate to vref, the out-side keepers).
 
+## A1 is no two-pole amplifier
+
+The first model took A1 as two poles, with the second placed from A1's phase at unity gain. At tt that phase is -86.7 degrees, less lag than one pole gives, because the nulling resistor puts a zero below the second pole, so no second pole fits. A1 is now a first pole, a second pole and a zero, and the last two are fitted to the measured transfer from 0.1 to 12 times the unity-gain frequency. The fit is made on gm12 (1 + A1) as the drain current that in and ins move together, not on A1 alone, because M12's own transfer from in is not flat above 1 MHz. The bandwidth error fell from 9.3% to 4.4% at tt. Over the corners it is 2.9 to 7.5% (model bench, extracted core), so ff, 85 C and ss, -20 C lie above the 5% aimed at. What is left comes mostly from taking the load as one pole.
+
+## Node poles read from a phase
+
+The poles at d and n were first read from the phase of each follower's current transfer at 10 MHz, which gave 38 pF at d. A regulated cascode's input turns inductive above the bandwidth of its amplifier, so its phase is no RC pole. The bench now takes each node's pole from the -3 dB frequency of the follower's current transfer (about 110 MHz at d and 300 MHz at n at tt) and reports the input resistance and that pole.
+
+## Gate line noise counted in every block
+
+The model's first noise figure was 7.1 pA/rtHz at tt against 2.65 pA/rtHz from the noise testbench, because each block bench had its own bias cell, and the noise of the iref mirror and the pbias feed reached every block alone, without the cancellation between the PMOS and NMOS chains. A noiseless buffer on each line was not enough, because it copies the line's noise too. The block benches now take each line's DC level through a 1 GOhm, 1 F filter before the buffer. The line noise comes from one run of the bias cell, with the lines weighted by their summed effect on the channel, each measured on the blocks as an equivalent photocurrent. The model then gives 2.65 pA/rtHz at tt and 2.79 pA/rtHz at ff, 85 C, the same as the noise testbench.
+
+## A vector named as a node
+
+In the block decks, `let nbias = i(vdmeter)` made a vector with the name of the node nbias, and wrdata wrote the node's value instead, so the nbias line read 6 A/V. The measured vectors now carry names that no node has (`response_nbias`).
+
+## ngspice's two-point linear sweep
+
+`ac lin 2 1k 10meg` runs a single point in ngspice 45. The model bench uses three points, or a sweep per decade.
+
+## rppd body in the extraction
+
+Magic puts the body of the 116 um rppd nulling resistor on a net of its own with about 15 fF to the substrate and no device, and signoff ties it to ground through 1e15 Ohm. The body's capacitance therefore loads neither end of the resistor in the extracted netlist. Its share of the Miller network is small next to the 0.8 pF capacitor, and it was left as it is.
+
+## Pulse overshoot above its design target
+
+With 2 pF the pulse response to a 1 uA step overshoots by 10% at ss, -20 C and up to 20% at ff, 85 C (pulse bench, extracted core), against a design target of 15%. The overshoot comes from the zero that the boost puts at A1's unity-gain frequency, not from the loop's phase margin, which stays above 65 degrees. Lowering A1's unity-gain frequency against gm12/Cin would damp it, at a cost in bandwidth and in input resistance at high frequency. It was not tried, so the row is printed as a stretch row and the settling row (1% within 1 us, 0.30 us at worst) holds the pulse response.
+
+## Sequencer idle current
+
+The flow's power report gives the routed sequencer a leakage of 85 nW with the slow library (1.08 V, 125 C) and 53 nW with the fast one (1.32 V, -40 C), or 79 nA and 40 nA from vddl. With the 19.4 nA of the power-down row at ff, 85 C, the estimate comes to about 98 nA against the stretch limit of 100 nA. Neither library lies at 85 C, and OpenSTA averages the leakage over the logic states, so the figure is an estimate only.
+
 ## CI time
 
 The whole CI run with the core extracted (`bash .ci/run` in a clean clone) took 24 minutes and 154 core-minutes on 8 cores, against 15 minutes and 112 core-minutes before. The trim testbench takes most of it: each of its 324 runs now takes about 20 s, because every whole-chip operating point goes through gmin stepping, which takes 2 to 4 s with the larger unit count. A run of one sample with the KLU solver, or with the initial direct iteration skipped, was no faster. No run on 2 cores was timed.
