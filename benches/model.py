@@ -191,7 +191,7 @@ def dac_runs(runner, vdd):
             settings[f"m{bit}"] = levels[f"mag{bit}"]
             settings[f"m{bit}b"] = 1 - levels[f"mag{bit}"]
         lines += [f"alter v{pin} dc = {level * vdd:g}" for pin, level in settings.items()]
-        lines += ["op", f"let sink = -i(vin)", f'echo "dac_{code + 15} = $&sink"']
+        lines += ["op", "let sink = -i(vin)", f'echo "dac_{code + 15} = $&sink"']
     body = f"vin in 0 dc 1.0 ac 1\n{sources}\nxdac vdd 0 in {pins} nbias pbias pd en trim_dac"
     control = "\n".join(lines) + f"\n{_code_zero(vdd)}\nac lin 1 {CAPACITANCE_HZ:.0f} {CAPACITANCE_HZ:.0f}\nlet admittance = -i(vin)\nwrdata dac_ac admittance"
     log = runner.block("trim_dac", body, control)
@@ -440,8 +440,8 @@ def main():
     print(f"channel_bw_mhz = {transistor_bw / 1e6:.4f}")
     print(f"bw_err_pct = {model.error_pct(model_bw, transistor_bw):.3f}")
     print(f"model_noise_pa_rthz = {noise * 1e12:.4f}")
-    for line, gain in gains.items():
-        print(f"gain_{line}_na_per_mv = {gain * 1e6:.4f}")
+    for line, weight in gains.items():
+        print(f"gain_{line}_na_per_mv = {weight * 1e6:.4f}")
     print(f"model_offset_code0_na = {offsets[0] * 1e9:.3f}")
     print(f"trim_residual_na = {residual * 1e9:.3f}")
     print(f"thd_pct = {distortion:.5f}")

@@ -14,7 +14,7 @@ TRIM_STEP = 40e-9
 
 @dataclass
 class Channel:
-    """Block parameters of one corner, each measured on its own block."""
+    """Parameters of one corner, from small-signal runs of the blocks and the channel's DC curve."""
 
     current_gain: float          # Ai, load current over photocurrent at DC
     rload: float                 # load resistance seen at out, Ohm
@@ -25,9 +25,9 @@ class Channel:
     a1_zero_hz: float            # A1 zero of the nulling resistor
     cin: float                   # every capacitance at in and ins, photodiode included, F
     rd: float                    # follower_p input resistance at d, Ohm
-    cd: float                    # capacitance at d, F
+    cd: float                    # capacitance that sets the pole at d with rd, F
     rn: float                    # follower_n input resistance at n, Ohm
-    cn: float                    # capacitance at n, F
+    cn: float                    # capacitance that sets the pole at n with rn, F
     cout: float                  # capacitance at out, load included, F
     temp: float = 27.0           # C
     noise: dict = field(default_factory=dict)

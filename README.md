@@ -22,7 +22,7 @@ Every device is an sg13_hv MOS transistor on a 3.3 V supply, and the 1.2 V contr
 
 ## Results
 
-The figures below come from `signoff run signoff/sutiva.toml --release`, the same run that CI makes with `make test`, at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). It ended in SIGNOFF PASS, as did the three cell configurations. input_stage, follower_p and follower_n are simulated from their extracted layouts (capacitance only), and bias, level_shifter and trim_dac from their schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic", because part of the circuit is still schematic. The model rows come from the Python model, fitted at each corner to runs of the same blocks. Each figure is the worst value over the corners where the row applies. `doc/datasheet.md` gives the least, typical and greatest values with their plots.
+The figures below come from `signoff run signoff/sutiva.toml --release`, the same run that CI makes with `make test` (CI gave the same values), at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). It ended in SIGNOFF PASS, as did the three cell configurations. input_stage, follower_p and follower_n are simulated from their extracted layouts (capacitance only), and bias, level_shifter and trim_dac from their schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic", because part of the circuit is still schematic. The model rows come from the Python model, fitted at each corner to runs of the same blocks. Each figure is the worst value over the corners where the row applies. `doc/datasheet.md` gives the least, typical and greatest values with their plots.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -65,7 +65,7 @@ Each drawn cell also has a configuration of kind analog of its own (`signoff/CEL
 
 ![Layout of the three drawn cells](doc/plots/layout.png)
 
-CI (`bash .ci/run` in a clean clone) took 24 minutes and 167 core-minutes on 8 cores with the core drawn, before the model, pulse and noise additions. The release run above took 26 minutes and 184 core-minutes. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason.
+The last whole CI run (`bash .ci/run` in a clean clone) passed in 25 minutes and 173 core-minutes on 8 cores, with the same figures as the release run above, which took 26 minutes and 184 core-minutes on its own. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason.
 
 ## Not built, and why
 

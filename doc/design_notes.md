@@ -130,4 +130,4 @@ The flow's power report gives the routed sequencer a leakage of 85 nW with the s
 
 ## CI time
 
-The whole CI run with the core extracted (`bash .ci/run` in a clean clone) took 24 minutes and 154 core-minutes on 8 cores, against 15 minutes and 112 core-minutes before. The trim testbench takes most of it: each of its 324 runs now takes about 20 s, because every whole-chip operating point goes through gmin stepping, which takes 2 to 4 s with the larger unit count. A run of one sample with the KLU solver, or with the initial direct iteration skipped, was no faster. No run on 2 cores was timed.
+The whole CI run with the core extracted (`bash .ci/run` in a clean clone) took 24 minutes and 154 core-minutes on 8 cores, against 15 minutes and 112 core-minutes before. The trim testbench takes most of it: each of its 324 runs now takes about 20 s, because every whole-chip operating point goes through gmin stepping, which takes 2 to 4 s with the larger unit count. A run of one sample with the KLU solver, or with the initial direct iteration skipped, was no faster. With the model, pulse and noise additions and the fourth planted fault, the whole CI run took 25 minutes and 173 core-minutes on 8 cores, which leaves 5 minutes against the 30-minute bound. The model bench takes about 45 s a corner and the pulse bench about 30 s. No run on 2 cores was timed.
