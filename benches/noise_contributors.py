@@ -8,6 +8,8 @@ import re
 import sys
 from pathlib import Path
 
+import pulse
+
 TOP = 5
 NEAR_SHARE = 0.01
 SPECTRA = ("noise_0pf.dat", "noise_2pf.dat")
@@ -123,26 +125,13 @@ def read_spectrum(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no noise spectrum")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines or lines[0].split() != SPECTRUM_HEADER:
-        raise ValueError(f"{path}: header is not '{' '.join(SPECTRUM_HEADER)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != 2:
-            raise ValueError(f"{path}:{number}: {len(words)} columns, expected 2")
-        try:
-            frequency, density = float(words[0]), float(words[1])
-        except ValueError as error:
-            raise ValueError(f"{path}:{number}: not a number") from error
-        if not (math.isfinite(density) and density > 0):
-            raise ValueError(f"{path}:{number}: density {words[1]}")
-        rows.append((frequency, density))
+    frequencies, densities = pulse.read_waveform(path, SPECTRUM_HEADER, least=1)
+    rows = list(zip(frequencies.tolist(), densities.tolist()))
+    for number, (_, density) in enumerate(rows, start=2):
+        if density <= 0:
+            raise ValueError(f"{path}:{number}: density {density}")
     if len(rows) != SPECTRUM_POINTS:
         raise ValueError(f"{path}: {len(rows)} points, expected {SPECTRUM_POINTS}")
-    frequencies = [frequency for frequency, _ in rows]
-    if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
-        raise ValueError(f"{path}: frequencies do not rise")
     if not (math.isclose(frequencies[0], SPECTRUM_START_HZ, rel_tol=1e-6)
             and math.isclose(frequencies[-1], SPECTRUM_STOP_HZ, rel_tol=1e-6)):
         raise ValueError(f"{path}: runs from {frequencies[0]:g} to {frequencies[-1]:g} Hz")

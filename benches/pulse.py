@@ -18,13 +18,13 @@ COLUMNS = ("time", "v(out)", "v(vload)")
 WAVEFORM = "pulse.dat"
 
 
-def read_waveform(path, columns=COLUMNS):
-    """Columns of a wrdata file with one time scale and a header line of vector names."""
+def read_waveform(path, columns=COLUMNS, least=20):
+    """Columns of a wrdata file with one scale and a header line of vector names."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no waveform file")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or [name.lower() for name in lines[0]] != list(columns):
+    if not lines or lines[0] != list(columns):
         found = " ".join(lines[0]) if lines else "nothing"
         raise ValueError(f"{path}: header is {found}, expected {' '.join(columns)}")
     rows = []
@@ -36,12 +36,12 @@ def read_waveform(path, columns=COLUMNS):
         except ValueError as error:
             raise ValueError(f"{path}:{number}: {error}") from None
     data = np.array(rows).T
-    if data.size == 0 or data.shape[1] < 20:
+    if data.size == 0 or data.shape[1] < least:
         raise ValueError(f"{path}: only {len(rows)} samples")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: a value is not finite")
     if np.any(np.diff(data[0]) <= 0):
-        raise ValueError(f"{path}: time does not increase")
+        raise ValueError(f"{path}: {columns[0]} does not rise")
     return data
 
 

@@ -153,25 +153,9 @@ def read_noise(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no noise spectrum")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(name.lower() for name in lines[0]) != NOISE_COLUMNS:
-        found = " ".join(lines[0]) if lines else "nothing"
-        raise ValueError(f"{path}: header is {found}, expected {' '.join(NOISE_COLUMNS)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(NOISE_COLUMNS):
-            raise ValueError(f"{path}:{number}: {len(words)} columns, expected {len(NOISE_COLUMNS)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError as error:
-            raise ValueError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise ValueError(f"{path}: only {len(rows)} points")
-    frequency, density = np.array(rows).T
-    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(frequency > 0)):
+    frequency, density = pulse.read_waveform(path, NOISE_COLUMNS, least=2)
+    if not (np.all(density > 0) and np.all(frequency > 0)):
         raise ValueError(f"{path}: a frequency or density is not a positive number")
-    if np.any(np.diff(frequency) <= 0):
-        raise ValueError(f"{path}: frequency does not increase")
     low, high = NOISE_BAND
     if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
         raise ValueError(f"{path}: spans {frequency[0]:g} to {frequency[-1]:g} Hz, not {low:g} to {high:g} Hz")
