@@ -74,13 +74,13 @@ From the sign-off run of 2026-12-24 (`signoff run signoff/sutiva.toml`, as .ci/r
 | Offset left by the trim procedure | over the trim range | 20.347 | 20.406 | 20.535 | nA | model |
 <!-- end characteristics -->
 
-The power-down current counts the `vdd`, `vddl` and `iref` pins. The sequencer's own idle current comes on top. It is an estimate from the leakage in OpenROAD's power report of the routed sequencer, not a simulation: about 79 nA with the slow library (1.08 V, 125 C) and 40 nA with the fast library (1.32 V, -40 C). Neither library lies at 85 C, so you should read the sum with the power-down figure as a rough guide.
+The power-down current counts the `vdd`, `vddl` and `iref` pins. The sequencer's own idle current comes on top. It is an estimate that the flow bench of the same run takes from the leakage in OpenROAD's power report of the routed sequencer, not a simulation: about 79 nA with the slow library (1.08 V, 125 C) and 40 nA with the fast library (1.32 V, -40 C). Neither library lies at 85 C, so you should read the sum with the power-down figure as a rough guide.
 
 ### Transimpedance and noise
 
 ![Transimpedance against frequency for 0 to 2 pF](plots/transimpedance.png)
 
-The transimpedance curves come from the Python model (`model/sutiva_model.py`) with the parameters that the model bench fitted at tt. The boosted input peaks by about 1.3 dB near 3 MHz with 2 pF, because the boost adds a zero at the unity-gain frequency of A1.
+The transimpedance curves come from the Python model (`model/sutiva_model.py`) with the parameters that the model bench fitted at tt. With 2 pF the response peaks by about 0.9 dB near 3 MHz on the model, and by about 1.3 dB in the transistors' own AC run of the model bench at tt (extracted core), because the boost adds a zero at the unity-gain frequency of A1.
 
 ![Input-referred noise density at 0 and 2 pF](plots/noise.png)
 
@@ -130,11 +130,11 @@ When you raise `enable`, the sequencer synchronises it in two clock periods and 
 | 3 | pd_out falls | 15 clock periods later | the output currents move from the rails to `out` |
 | 4 | valid rises | 6 clock periods later | `out` is within 1% of its final value |
 
-`valid` rises about 4.1 us after `enable` and at least 0.2 us after `out` has settled, at every corner and for trim codes from -15 to +15. When you lower `enable` or `rst_n`, every pd output is asserted and `valid` falls at once, with no clock edge needed, and the sequencer's clock is gated off. Through every wake-up and power-down `out` stays between `vload` - 0.4 V and `vload` + 0.1 V, and `in` stays above 0.6 V, so the photodiode never conducts forward.
+In the wake bench of the same run (extracted core), `valid` rises about 4.1 us after `enable` and at least 0.2 us after `out` has settled, at every corner and for trim codes +15, -15 and +1. When you lower `enable` or `rst_n`, every pd output is asserted and `valid` falls at once, with no clock edge needed, and the sequencer's clock is gated off. In that bench, through every wake-up and power-down, `out` stays between `vload` - 0.4 V and `vload` + 0.1 V, and `in` stays above 0.6 V, so the photodiode never conducts forward.
 
 ## Trim
 
-The untrimmed offset of a part, referred to the input, has a sigma of about 90 nA. The trim DAC cancels up to 600 nA of either sign in steps of 40 nA, and you choose its code once per part:
+The untrimmed offset of a part, referred to the input, has a sigma of about 90 nA (trim bench of the same run, 12 mismatch samples at tt, ss_cold and ff_hot, extracted core). The trim DAC cancels up to 600 nA of either sign in steps of 40 nA, and you choose its code once per part:
 
 1. Power the part at 27 C and 3.3 V, in the dark, and wake it with the trim code at 0.
 2. Measure `out` against `vload` and divide by the transimpedance (100 kOhm). A positive result means that `out` lies below `vload`, as if light were falling on the photodiode.
