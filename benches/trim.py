@@ -19,6 +19,11 @@ FALLBACK = re.compile(r"transient op", re.I)
 # Shunts tried in turn when an operating point fails. The first is the one the run set;
 # a tenfold smaller one moves the output offset by well under 0.1 nA.
 SHUNTS = (None, 1e11)
+SUPPLY_STEP = 0.05
+BENCH_SUPPLY = "vbench bench 0 {vdd}"
+INNER_NODE = re.compile(r"[#(]")
+# node pairs of a level shifter's latch that trade places when its input flips
+SHIFTER_PAIRS = (("lat", "latb"), ("a_mid", "ab_mid"))
 
 
 def code_pins(code):
@@ -36,12 +41,72 @@ def predict(offset):
     return max(-FULL_SCALE, min(FULL_SCALE, -round(offset / LSB)))
 
 
-def solve(attempt, shunts=SHUNTS):
-    """The first shunt for which attempt(shunt) converges; raises if none does."""
-    for shunt in shunts:
-        if attempt(shunt):
-            return shunt
-    raise RuntimeError(f"no operating point with any of the shunts {shunts}")
+def solve(attempt, ways):
+    """The first way (an analysis and its shunt) for which attempt(way) converges; raises if none does."""
+    for way in ways:
+        if attempt(way):
+            return way
+    raise RuntimeError(f"no operating point in any of the ways {ways}")
+
+
+def ways_to(temp, volts=CHOICE_VDD):
+    """Analyses that reach the operating point at temp and volts from the node sets of a 27 C, 3.3 V solution.
+
+    The cheapest comes first, each with the run's shunt before the smaller one. A step of the supply
+    defeats a single operating point from those node sets, while a step of temperature does not, so the
+    direct way takes the temperature at 3.3 V and sweeps the supply from there. A sweep of temperature
+    from 27 C at the final supply, each step starting from the last, follows, because single operating
+    points at ss, -20 C failed to converge in a few samples.
+    """
+    if volts == CHOICE_VDD:
+        direct = "op"
+    else:
+        direct = f"dc vdd {CHOICE_VDD} {volts} {SUPPLY_STEP if volts > CHOICE_VDD else -SUPPLY_STEP}"
+    if temp == CHOICE_TEMP:
+        return [(direct, shunt) for shunt in SHUNTS]
+    sweep = f"dc temp {CHOICE_TEMP} {temp} {1 if temp > CHOICE_TEMP else -1}"
+    return [(direct, None)] + [(sweep, shunt) for shunt in SHUNTS]
+
+
+def nodeset_lines(voltages):
+    """.nodeset lines for the node voltages of a solution, leaving out device-internal nodes and branch currents."""
+    lines = []
+    for name, value in voltages.items():
+        if INNER_NODE.search(name):
+            continue
+        if not math.isfinite(value):
+            raise ValueError(f"node {name} has no finite voltage ({value})")
+        lines.append(f".nodeset v({name})={value:.9g}")
+    if not lines:
+        raise ValueError("the solution holds no node voltages")
+    return "\n".join(lines)
+
+
+def pin_nodes(pin):
+    """The bench pin, the level shifter and the shifter's output pair of a trim pin."""
+    index = "4" if pin == "sign" else pin[3:]
+    return f"trim{index}", f"xdut.xls_t{index}", (f"xdut.{pin}_h", f"xdut.{pin}_hb")
+
+
+def flipped(voltages, old_code, new_code, logic):
+    """Node voltages of a solution at old_code with the level shifters of every differing bit flipped.
+
+    A pair of nodes that the netlist does not hold (an extracted shifter may name its latch otherwise)
+    is left out of the flip, since node sets only start the operating point.
+    """
+    old_pins, new_pins = code_pins(old_code), code_pins(new_code)
+    result = dict(voltages)
+    for pin, level in new_pins.items():
+        if level == old_pins[pin]:
+            continue
+        bench_pin, shifter, outputs = pin_nodes(pin)
+        for first, second in [(f"{shifter}.{a}", f"{shifter}.{b}") for a, b in SHIFTER_PAIRS] + [outputs]:
+            if first in voltages and second in voltages:
+                result[first], result[second] = voltages[second], voltages[first]
+        for node, value in ((bench_pin, level * logic), (f"{bench_pin}_drive", level * logic), (f"{shifter}.ab", (1 - level) * logic)):
+            if node in voltages:
+                result[node] = value
+    return result
 
 
 def magnitude_na(offset):
@@ -58,13 +123,17 @@ def signed_na(offset):
     return offset * 1e9
 
 
+def candidates(offset):
+    """The codes measured after code 0: the code predicted from its offset and the neighbours within range."""
+    centre = predict(offset)
+    return [code for code in (centre - 1, centre, centre + 1) if -FULL_SCALE <= code <= FULL_SCALE and code != 0]
+
+
 def choose(measure):
     """(code, offsets by code) from at most four calls of measure(code) -> offset in A."""
     offsets = {0: measure(0)}
-    centre = predict(offsets[0])
-    for code in (centre - 1, centre, centre + 1):
-        if -FULL_SCALE <= code <= FULL_SCALE and code not in offsets:
-            offsets[code] = measure(code)
+    for code in candidates(offsets[0]):
+        offsets[code] = measure(code)
     best = min(offsets, key=lambda code: (abs(offsets[code]), abs(code)))
     return best, offsets
 
@@ -101,30 +170,43 @@ class Ngspice:
                 print(line)
             raise RuntimeError(f"ngspice failed at '{text}': {self.errors[:2]}")
 
-    def operating_point(self, usual, analysis="op"):
-        """Solve the operating point, with a smaller shunt where the usual one fails to converge.
+    def operating_point(self, usual, ways):
+        """Solve the operating point in the first of the ways (analysis, shunt) that converges.
 
         A result that only ngspice's transient fallback reached counts as a failure, since it
         can leave nodes unsettled. A failed attempt's messages stay in the log.
         """
-        def attempt(shunt):
+        def attempt(way):
+            analysis, shunt = way
             self.errors.clear()
             start = len(self.lines)
             self.command(f"option rshunt={shunt or usual:g}")
             self.spice.ngSpice_Command(analysis.encode())
             fallback = any(FALLBACK.search(line) for line in self.lines[start:])
             if self.errors or fallback:
-                print(f"trim: no operating point with rshunt={shunt or usual:g}" + " (only the transient fallback)" * fallback)
+                print(f"trim: no operating point by '{analysis}' with rshunt={shunt or usual:g}" + " (only the transient fallback)" * fallback)
                 return False
             return True
 
         try:
-            shunt = solve(attempt)
+            analysis, shunt = solve(attempt, ways)
         finally:
             self.errors.clear()
             self.command(f"option rshunt={usual:g}")
-        if shunt:
-            print(f"trim: operating point solved with rshunt={shunt:g}")
+        if (analysis, shunt) != ways[0]:
+            print(f"trim: operating point solved by '{analysis}' with rshunt={shunt or usual:g}")
+
+    def voltages(self):
+        """Every vector of the current plot by name, as its last point."""
+        self.spice.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.spice.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        names = self.spice.ngSpice_AllVecs(self.spice.ngSpice_CurPlot())
+        found, index = {}, 0
+        while names[index]:
+            name = names[index].decode()
+            found[name] = self.value(name)
+            index += 1
+        return found
 
     def value(self, name):
         """The last point of a real vector: the operating point, or the end of a sweep."""
@@ -145,6 +227,10 @@ def deck_text(header, netlist, title="Sutiva offset trim", control=""):
     board = (ROOT / "benches/board.inc").read_text()
     board = board.replace(".include ../spice/sutiva.spice", top)
     board = re.sub(r"(?m)^\.param vdd=.*$", "", board)
+    # Let the iref mirror's supply follow vdd through a sweep of the supply.
+    if BENCH_SUPPLY not in board:
+        raise ValueError(f"the test board has no line '{BENCH_SUPPLY}'")
+    board = board.replace(BENCH_SUPPLY, "ebench bench 0 vdd 0 1")
     parts = [board, (ROOT / "benches/power_pins.inc").read_text(), (ROOT / "benches/trim_pins.inc").read_text()]
     return f"{title}\n" + "\n".join(parts) + f'\n.include "{header}"\n.include "{netlist}"\n{control}\n.end\n'
 
@@ -176,40 +262,56 @@ def main():
         spice.command(line)
     spice.command(f"source {deck}")
 
-    def condition(temp, volts):
-        spice.command(f"option temp={temp}")
-        spice.command(f"alter vdd dc={volts}")
-        spice.command(f"alter vbench dc={volts}")
+    # Start every operating point after the first from the node sets of a solution at 27 C and 3.3 V:
+    # the same code's if it was measured, else the latest of the same sign, else code 0's. The level
+    # shifters of the bits that differ are flipped in the node sets, since a latch started in its old
+    # state sends the operating point into gmin stepping. A sinking code's mirror carries no current
+    # at code 0, so the first sinking code still needs gmin stepping.
+    solved, loaded = {}, {"node sets": None}
 
-    def measure(code, temp=CHOICE_TEMP):
+    def guide(code):
+        kind = (code > 0) - (code < 0)
+        same_sign = [known for known in solved if (known > 0) - (known < 0) == kind]
+        base = code if code in solved else (same_sign[-1] if same_sign else 0 if 0 in solved else None)
+        if base is None:
+            return
+        lines = nodeset_lines(flipped(solved[base], base, code, logic))
+        if lines != loaded["node sets"]:
+            path = folder / f"trim_{('sourcing', 'idle', 'sinking')[kind + 1]}.sp"
+            path.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], control=lines))
+            spice.command(f"source {path}")
+            loaded["node sets"] = lines
+
+    def measure(code, temp=CHOICE_TEMP, volts=CHOICE_VDD):
+        guide(code)
         for pin, level in code_pins(code).items():
             spice.command(f"alter {'vtrim4' if pin == 'sign' else 'vtrim' + pin[3:]} dc={level * logic}")
-        # Reach another temperature by a sweep from 27 C, each step starting from the last,
-        # because single operating points at ss, -20 C failed to converge in a few samples.
-        step = 1 if temp > CHOICE_TEMP else -1
-        analysis = "op" if temp == CHOICE_TEMP else f"dc temp {CHOICE_TEMP} {temp} {step}"
-        spice.operating_point(usual, analysis)
+        spice.command(f"option temp={temp}")
+        spice.command(f"alter vdd dc={volts}")
+        spice.operating_point(usual, ways_to(temp, volts))
+        if abs(spice.value("vdd") - volts) > 1e-6:
+            raise RuntimeError(f"the operating point ended at vdd = {spice.value('vdd'):g} V, not {volts:g} V")
         offset = -spice.value("i(vmeter)")
-        print(f"trim: code {code:+d} gives {offset * 1e9:.2f} nA at {temp:g} C")
+        print(f"trim: code {code:+d} gives {offset * 1e9:.2f} nA at {temp:g} C {volts:g} V")
+        if (temp, volts) == (CHOICE_TEMP, CHOICE_VDD):
+            solved.pop(code, None)
+            solved[code] = spice.voltages()
         return offset
 
-    # choose the code at 27 C and 3.3 V
-    condition(CHOICE_TEMP, CHOICE_VDD)
+    # measure code 0 at 27 C and 3.3 V
     untrimmed = measure(0)
 
-    # show that a reset keeps the sample
-    spice.command("reset")
-    condition(CHOICE_TEMP, CHOICE_VDD)
+    # show that reloading the deck with its node sets keeps the sample
     repeat = measure(0)
     if abs(repeat - untrimmed) > REPEAT_LIMIT:
-        print(f"trim: code 0 gave {untrimmed * 1e9:.3f} nA and {repeat * 1e9:.3f} nA across a reset, so the sample was redrawn")
+        print(f"trim: code 0 gave {untrimmed * 1e9:.3f} nA and {repeat * 1e9:.3f} nA across a reload, so the sample was redrawn")
         return 1
 
+    # choose the code at 27 C and 3.3 V
     code, offsets = choose(lambda code: repeat if code == 0 else measure(code))
 
     # measure at the row's temperature and supply
-    condition(CHOICE_TEMP, supply)
-    final = measure(code, temperature)
+    final = measure(code, temperature, supply)
     print(f"trim_code = {code}")
     print(f"choice_points = {len(offsets) + 1}")
     print(f"offset_untrimmed_na = {magnitude_na(untrimmed):.4f}")

@@ -90,21 +90,60 @@ def test_negative_offset_prints_as_its_magnitude():
         trim.magnitude_na(math.inf)
 
 
-def test_solve_keeps_the_usual_shunt_when_it_converges():
+def test_solve_keeps_the_first_way_when_it_converges():
     tried = []
-    assert trim.solve(lambda shunt: tried.append(shunt) or True) is None
-    assert tried == [None]
+    ways = trim.ways_to(27.0)
+    assert trim.solve(lambda way: tried.append(way) or True, ways) == ("op", None)
+    assert tried == [("op", None)]
 
 
 def test_solve_falls_back_to_the_smaller_shunt():
     tried = []
-    assert trim.solve(lambda shunt: tried.append(shunt) or shunt == 1e11) == 1e11
-    assert tried == [None, 1e11]
+    ways = trim.ways_to(27.0)
+    assert trim.solve(lambda way: tried.append(way) or way[1] == 1e11, ways) == ("op", 1e11)
+    assert tried == [("op", None), ("op", 1e11)]
 
 
 def test_solve_raises_when_nothing_converges():
     with pytest.raises(RuntimeError, match="no operating point"):
-        trim.solve(lambda shunt: False)
+        trim.solve(lambda way: False, trim.ways_to(-20.0))
+
+
+def test_ways_away_from_27_c_try_the_direct_point_first():
+    print("checking the order of the ways to a cold and a hot operating point")
+    cold = trim.ways_to(-20.0)
+    assert cold[0] == ("op", None)
+    assert cold[1:] == [("dc temp 27.0 -20.0 -1", None), ("dc temp 27.0 -20.0 -1", 1e11)]
+    hot = trim.ways_to(85.0)
+    assert hot[1] == ("dc temp 27.0 85.0 1", None)
+
+
+def test_supply_is_swept_from_3v3_in_its_own_direction():
+    print("checking the supply sweep towards a low and a high supply")
+    assert trim.ways_to(-20.0, 3.0)[0] == ("dc vdd 3.3 3.0 -0.05", None)
+    assert trim.ways_to(85.0, 3.6)[0] == ("dc vdd 3.3 3.6 0.05", None)
+    assert trim.ways_to(27.0, 3.6) == [("dc vdd 3.3 3.6 0.05", None), ("dc vdd 3.3 3.6 0.05", 1e11)]
+
+
+def test_candidates_follow_the_prediction():
+    assert trim.candidates(173e-9) == [-5, -4, -3]
+    assert trim.candidates(-30e-9) == [1, 2]
+    assert trim.candidates(10e-9) == [-1, 1]
+    assert trim.candidates(-2e-6) == [14, 15]
+
+
+def test_nodesets_leave_out_inner_nodes():
+    print("checking the node sets written from a solution")
+    text = trim.nodeset_lines({"xdut.xbias.nbias": 0.8125, "out": 1.6, "vmeter#branch": 1e-9,
+                               "n.xdut.x1.nsg13_hv_pmos#bi": 3.0, "i(vmeter)": 2e-9})
+    assert text.split("\n") == [".nodeset v(xdut.xbias.nbias)=0.8125", ".nodeset v(out)=1.6"]
+
+
+def test_nodesets_refuse_a_garbled_solution():
+    with pytest.raises(ValueError, match="no finite voltage"):
+        trim.nodeset_lines({"out": math.nan})
+    with pytest.raises(ValueError, match="no node voltages"):
+        trim.nodeset_lines({"vdd#branch": -1e-5})
 
 
 def test_signed_offset_keeps_its_sign():
@@ -113,3 +152,43 @@ def test_signed_offset_keeps_its_sign():
     assert trim.signed_na(75e-9) == pytest.approx(75.0)
     with pytest.raises(ValueError):
         trim.signed_na(math.nan)
+
+
+def shifter_solution():
+    """Node voltages at code 0 for the sign shifter and bit 0, with unequal values in every pair."""
+    return {"xdut.xls_t4.lat": 0.01, "xdut.xls_t4.latb": 3.29, "xdut.xls_t4.a_mid": 2.58, "xdut.xls_t4.ab_mid": 0.02,
+            "xdut.xls_t4.ab": 1.08, "xdut.sign_h": 0.03, "xdut.sign_hb": 3.28, "trim4": 0.0, "trim4_drive": 0.0,
+            "xdut.xls_t0.lat": 0.04, "xdut.xls_t0.latb": 3.27, "xdut.mag0_h": 0.05, "xdut.mag0_hb": 3.26,
+            "trim0": 0.0, "out": 1.6}
+
+
+def test_flip_swaps_only_the_bits_that_change():
+    print("checking the node sets of code +1 made from a solution at code 0")
+    before = shifter_solution()
+    after = trim.flipped(before, 0, 1, 1.08)
+    assert (after["xdut.xls_t4.lat"], after["xdut.xls_t4.latb"]) == (3.29, 0.01)
+    assert (after["xdut.xls_t4.a_mid"], after["xdut.xls_t4.ab_mid"]) == (0.02, 2.58)
+    assert (after["xdut.sign_h"], after["xdut.sign_hb"]) == (3.28, 0.03)
+    assert (after["xdut.mag0_h"], after["xdut.mag0_hb"]) == (3.26, 0.05)
+    assert after["xdut.xls_t4.ab"] == 0.0
+    assert after["trim4"] == after["trim4_drive"] == after["trim0"] == pytest.approx(1.08)
+    assert after["out"] == 1.6
+    assert before["xdut.sign_h"] == 0.03
+
+
+def test_flip_follows_the_sign_in_both_orders():
+    print("checking that a sourcing code flips bit 0 and leaves the sign shifter alone, and the way back")
+    before = shifter_solution()
+    sourcing = trim.flipped(before, 0, -1, 1.08)
+    assert (sourcing["xdut.sign_h"], sourcing["xdut.mag0_h"]) == (0.03, 3.26)
+    assert trim.flipped(sourcing, -1, 0, 1.08) == before
+    assert trim.flipped(before, 1, 1, 1.08) == before
+
+
+def test_flip_skips_a_pair_the_netlist_lacks_and_refuses_a_bad_code():
+    print("checking a shifter whose latch nodes are not named, and a code out of range")
+    before = {"xdut.mag1_h": 0.0, "xdut.mag1_hb": 3.3, "xdut.xls_t1.lat": 0.1}
+    after = trim.flipped(before, 0, -2, 1.2)
+    assert after == {"xdut.mag1_h": 3.3, "xdut.mag1_hb": 0.0, "xdut.xls_t1.lat": 0.1}
+    with pytest.raises(ValueError):
+        trim.flipped(before, 0, 16, 1.2)
