@@ -64,12 +64,18 @@ test: unit signoff
 clean:
 	rm -rf build
 
+SIGNOFF_RUN ?= build/signoff/sutiva
+
 # untrimmed offset over 50 mismatch samples at tt, outside CI
 offset-spread: build
 	signoff sim signoff/sutiva.toml trim --corner tt --samples 50 --at temp=27 --at vdd=3.3 --out build/offset_spread
 
+# pulse overshoot, settling and bandwidth against A1's unity-gain frequency, on the model of a finished sign-off run
+.PHONY: a1-sweep
+a1-sweep: python-packages
+	$(PYTHON) model/a1_sweep.py $(SIGNOFF_RUN)/spec/model/tt/model_params.json
+
 # datasheet plots, read from a finished sign-off run
-SIGNOFF_RUN ?= build/signoff/sutiva
 .PHONY: datasheet
 datasheet: python-packages
 	$(PYTHON) doc/datasheet_plots.py $(SIGNOFF_RUN)

@@ -78,6 +78,38 @@ def transimpedance(frequency, channel):
     return channel.current_gain * channel.rload * current_division(s, channel) * node_poles(s, channel)
 
 
+def rational(channel):
+    """(numerator, denominator) of Zt(s) as polynomials in s, the same response as transimpedance().
+
+    Zt = Ai Rload gm12 (Da + Na) / ((gm12 (Da + Na) + s Cin Da) (1 + s Rd Cd) (1 + s Rn Cn) (1 + s Rload Cout)),
+    with A1 = Na / Da.
+    """
+    pole1, pole2, zero = a1_poles(channel.a1_dc, channel.a1_unity_hz, channel.a1_pole2_hz, channel.a1_zero_hz)
+    a1_numerator = np.poly1d([channel.a1_dc / zero, channel.a1_dc])
+    a1_denominator = np.poly1d([1 / pole1, 1]) * np.poly1d([1 / pole2, 1])
+    admittance = channel.gm12 * (a1_denominator + a1_numerator)
+    denominator = admittance + np.poly1d([channel.cin, 0]) * a1_denominator
+    for tau in (channel.rd * channel.cd, channel.rn * channel.cn, channel.rload * channel.cout):
+        denominator = denominator * np.poly1d([tau, 1])
+    return channel.current_gain * channel.rload * admittance, denominator
+
+
+def step_response(numerator, denominator, times):
+    """Response of numerator/denominator to a unit step at t = 0, from the residues of its simple poles."""
+    numerator, denominator = np.poly1d(numerator), np.poly1d(denominator)
+    if numerator.order >= denominator.order:
+        raise ValueError("the response must fall at high frequency")
+    poles = denominator.roots
+    if np.any(poles.real >= 0):
+        raise ValueError(f"the response has poles at or right of the imaginary axis: {poles}")
+    slope = denominator.deriv()
+    times = np.asarray(times, float)
+    response = np.full(times.shape, numerator(0) / denominator(0), complex)
+    for pole in poles:
+        response += numerator(pole) / (pole * slope(pole)) * np.exp(pole * times)
+    return response.real
+
+
 def bandwidth(frequency, response):
     """-3 dB frequency of a low-pass response sampled on a rising frequency grid."""
     frequency, magnitude = np.asarray(frequency, float), np.abs(np.asarray(response))

@@ -190,3 +190,39 @@ def test_figures_from_a_log():
     assert bench.figures(log, ["level_d", "level_n"]) == {"level_d": 2.45, "level_n": 0.92}
     with pytest.raises(ValueError):
         bench.figures(log, ["level_out"])
+
+
+def test_step_of_one_pole():
+    print("checking the step response of a single pole")
+    tau = 1e-6
+    times = np.linspace(0, 5e-6, 51)
+    response = model.step_response([1.0], [tau, 1.0], times)
+    assert np.allclose(response, 1 - np.exp(-times / tau), atol=1e-9)
+
+
+def test_step_of_a_second_order_section_overshoots_as_its_damping_says():
+    print("checking the overshoot of a second-order step against exp(-pi z / sqrt(1 - z^2))")
+    omega, damping = 2 * math.pi * 1e6, 0.5
+    times = np.linspace(0, 20e-6, 20001)
+    response = model.step_response([omega ** 2], [1.0, 2 * damping * omega, omega ** 2], times)
+    overshoot = (response.max() - 1) * 100
+    assert overshoot == pytest.approx(100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2)), rel=1e-3)
+    assert response[-1] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_rational_form_equals_the_transimpedance():
+    print("checking the channel's polynomials against its complex response")
+    section = channel(a1_pole2_hz=20e6, a1_zero_hz=30e6, rd=2e3, cd=0.5e-12, rn=1e3, cn=0.3e-12, cout=0.15e-12)
+    numerator, denominator = model.rational(section)
+    frequency = np.array([1e3, 1e5, 1e6, 3e6, 1e7, 1e8])
+    s = 2j * math.pi * frequency
+    assert np.allclose(numerator(s) / denominator(s), model.transimpedance(frequency, section), rtol=1e-6)
+    times = np.linspace(0, 5e-6, 5001)
+    assert model.step_response(numerator, denominator, times)[-1] == pytest.approx(1e5, rel=1e-4)
+
+
+def test_step_refuses_improper_or_unstable_responses():
+    with pytest.raises(ValueError, match="fall at high frequency"):
+        model.step_response([1.0, 0.0], [1.0, 1.0], [0.0, 1.0])
+    with pytest.raises(ValueError, match="poles at or right"):
+        model.step_response([1.0], [1.0, -1.0], [0.0, 1.0])
