@@ -40,6 +40,20 @@ xnsource ncas pcas vdd vdd sg13_hv_pmos w=0.7u l=10u        ; copy of the pcas d
 xndiode1 ncas ncas ndiode vss sg13_hv_nmos w=2u l=8u        ; nbias unit
 xndiode2 ndiode ndiode vss vss sg13_hv_nmos w=2u l=8u       ; nbias unit
 
+* nbias start-up kick. The stop device is shorter than an nbias unit, so that
+* the kick ends before nbias overshoots at the fast corner. Its stop time
+* follows the kick node's capacitance, so that node is kept short in the layout.
+xkick_on kick_top pd vdd vdd sg13_hv_pmos w=1u l=0.5u
+xkick kick_top kick nbias vss sg13_hv_nmos w=0.3u l=3u
+xkick_arm kick en vdd vdd sg13_hv_pmos w=2u l=0.5u
+xkick_stop kick nbias vss vss sg13_hv_nmos w=2u l=7u
+
+* pcas start-up kick
+xpkick_on pkick_bottom en vss vss sg13_hv_nmos w=1u l=0.5u
+xpkick pkick_bottom pkick pcas vdd sg13_hv_pmos w=0.5u l=2u
+xpkick_arm pkick pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xpkick_stop pkick pcas vdd vdd sg13_hv_pmos w=0.3u l=4u
+
 * power-down pulls
 xn_off nbias pd vss vss sg13_hv_nmos w=1u l=0.5u            ; short, no DC current when on
 xp_off pbias en vdd vdd sg13_hv_pmos w=1u l=0.5u            ; short, no DC current when on
@@ -75,16 +89,5 @@ xinv_p senseb sense vdd vdd sg13_hv_pmos w=0.3u l=4u        ; long, leaks little
 xinv_n senseb sense vss vss sg13_hv_nmos w=0.3u l=1u        ; small load on sense
 xdrive_p force senseb vdd vdd sg13_hv_pmos w=1u l=0.5u      ; drives eight shifter gates and the force wire
 xdrive_n force senseb vss vss sg13_hv_nmos w=2u l=0.5u      ; pulls force low firmly once vddl is present
-
-* estimated wire loads
-xw_nbias nbias vss cparasitic c=10f    ; unit rows of the reference and the feed
-xw_pbias pbias vdd cparasitic c=10f    ; diode row
-xw_pcas pcas vdd cparasitic c=5f
-xw_feed feed vss cparasitic c=5f
-xw_ncas ncas vss cparasitic c=5f
-xw_ndiode ndiode vss cparasitic c=2f
-xw_tap tap vss cparasitic c=10f        ; along the 70 um diode stack
-xw_sense sense vss cparasitic c=5f     ; top of the sense stack only
-xw_senseb senseb vss cparasitic c=3f
 
 .ends bias
