@@ -30,12 +30,6 @@ xlatb_p latb lat vdd vdd sg13_hv_pmos w=0.3u l=1u         ; matched to xlat_p
 xy_p y latb vdd vdd sg13_hv_pmos w=1u l=0.5u              ; switch gates in the blocks
 xy_n y latb vss vss sg13_hv_nmos w=0.5u l=0.5u            ; minimum, balanced edges
 xyb_p yb lat vdd vdd sg13_hv_pmos w=1u l=0.5u             ; matched to xy_p
-xyb_n yb lat vss vss sg13_hv_nmos w=0.5u l=0.5u           ; matched to xy_n
-
-* estimated wire loads
-xw_ab ab vss cparasitic c=2f
-xw_free free vss cparasitic c=2f
-xw_lat lat vss cparasitic c=2f
-xw_latb latb vss cparasitic c=2f
+xyb_n yb lat vss vss sg13_hv_nmos w=1u l=0.5u             ; wider than xy_n, so yb falls with y rising although lat rises late
 
 .ends level_shifter
