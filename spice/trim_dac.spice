@@ -57,16 +57,4 @@ xoutput_a output_mid mirror output_low vss sg13_hv_nmos w=1u l=4u ; matched to t
 xoutput_b output_low mirror vss vss sg13_hv_nmos w=1u l=4u        ; matched to the diode side
 xmirror_off mirror pd vss vss sg13_hv_nmos w=0.5u l=0.5u          ; short, no DC current when on
 
-
-* estimated wire loads
-xw_trunk trunk1 vdd cparasitic c=3f
-xw_split split vdd cparasitic c=8f      ; joins every branch
-xw_out3 out3 vss cparasitic c=3f
-xw_out2 out2 vss cparasitic c=3f
-xw_out1 out1 vss cparasitic c=3f
-xw_out0 out0 vss cparasitic c=3f
-xw_selected selected vss cparasitic c=5f
-xw_dump dump vss cparasitic c=5f
-xw_mirror mirror vss cparasitic c=5f
-
 .ends trim_dac
