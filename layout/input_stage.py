@@ -9,7 +9,7 @@ import cells
 from cells import Box, rect, via, wire
 
 # Metal2 levels (y)
-FIRST_RUN = 2.0                          # first, from A1 to the resistor's right end
+FIRST_RUN = 0.05                         # first, from A1 between the resistor rows
 GATE_XM5, GATE_LOW, VSS_LOW = 4.5, 6.2, 6.75
 INS, MIRROR, TAIL, FIRST, VREF = 8.94, 9.7, 11.2, 12.7, 13.46
 TAIL_TOP, LOAD_TOP, PBIAS, VDD = 16.2, 16.8, 20.94, 22.6
@@ -48,12 +48,20 @@ def tie_dummy(cell, dummy, side, reach):
 
 
 def resistor_and_mim(top):
-    # place the nulling resistor along the bottom edge and the MIM above it
-    resistor = cells.place(top, cells.device("rppd", w="0.5u", l="116u", b="0"), 1.0, 0.5, rotation=90, anchor="GatPoly")
-    cc_end, first_end = resistor.boxes("Metal1")
+    # Fold the 116 um nulling resistor into two rows of two 29 um segments along the bottom edge,
+    # so that it no longer sets the cell's width. The chain runs cc_mid, upper row, lower row, first.
+    segment = cells.device("rppd", w="0.5u", l="29u", b="0")
+    rows = [[cells.place(top, segment, x, y, rotation=90, anchor="GatPoly") for x in (1.0, 31.66)] for y in (0.5, -0.9)]
+    heads = [[box for placed in row for box in placed.boxes("Metal1")] for row in rows]
     cap = cells.place(top, cells.device("cmim", w="23u", l="23u"), 1.0, 4.0, anchor="MIM")
 
-    # tie the bottom plate (cc_mid) to the resistor's left end
+    # join the segments end to end in Metal1
+    for row in heads:
+        rect(top, "Metal1", row[1].left, row[1].bottom, row[2].right, row[2].top)
+    rect(top, "Metal1", heads[1][3].left, heads[1][3].bottom, heads[0][3].right, heads[0][3].top)
+    cc_end, first_end = heads[0][0], heads[1][0]
+
+    # tie the bottom plate (cc_mid) to the upper row's left end
     via(top, 2.0, 3.6, "Metal1", "Metal5", columns=3)
     wire(top, "Metal1", [(middle(cc_end), cc_end.top - 0.1), (middle(cc_end), 2.2), (2.0, 2.2), (2.0, 3.6)], 0.3)
 
@@ -62,10 +70,10 @@ def resistor_and_mim(top):
     pads = via(top, 25.6, GATE, "Metal2", "TopMetal1")
     rect(top, "TopMetal1", plate.right - 0.1, pads[-1].bottom, pads[-1].right, pads[-1].top)
 
-    # run first along the bottom to the resistor's right end
-    level(top, FIRST_RUN, FIRST_SPINE, middle(first_end))
+    # run first between the rows from the lower row's left end
+    level(top, FIRST_RUN, middle(first_end), FIRST_SPINE)
     via(top, middle(first_end), FIRST_RUN)
-    wire(top, "Metal1", [(middle(first_end), first_end.top - 0.1), (middle(first_end), FIRST_RUN)], 0.3)
+    wire(top, "Metal1", [(middle(first_end), first_end.bottom + 0.1), (middle(first_end), FIRST_RUN)], 0.3)
 
 
 def a1_nmos(top):
