@@ -22,12 +22,14 @@ from matplotlib.ticker import FormatStrFormatter
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+import a1_sweep
 import pulse
 import settling
 import sutiva_model
 
 SCRIPT = "doc/datasheet_plots.py"
 DEFAULT_RUN = "build/signoff/sutiva"
+MADE_BY = "signoff run signoff/sutiva.toml, as .ci/run runs it"
 SIZE = (5, 3)
 DPI = 100
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -35,11 +37,11 @@ TT_LOGIC = 1.2
 NOISE_COLUMNS = ("frequency", "inoise_spectrum")
 NOISE_FILES = (("0 pF", "noise_0pf.dat"), ("2 pF", "noise_2pf.dat"))
 NOISE_BAND = (100.0, 10e6)
-DRAWN_CELLS = ("input_stage", "follower_p", "follower_n")
+DRAWN_CELLS = ("input_stage", "trim_dac", "follower_p", "follower_n", "bias", "level_shifter")
 PHOTODIODES = (0, 0.5e-12, 1e-12, 1.5e-12, 2e-12)
 MODEL_PHOTODIODE = 2e-12
 DATASHEET = "doc/datasheet.md"
-EXTRACTED = "extracted core"
+EXTRACTED = "extracted leaves"
 MODEL = "model"
 CHARACTERISTICS = (
     ("transimpedance_typical", "Transimpedance", "0 to 2 uA, 100 kOhm load, tt", EXTRACTED),
@@ -75,6 +77,15 @@ def shown(path):
         return str(path.relative_to(ROOT))
     except ValueError:
         return str(path)
+
+
+def run_name(path):
+    """A run folder as the project names it, from its build folder on, wherever the clone lay."""
+    parts = Path(path).resolve().parts
+    if "build" not in parts:
+        raise ValueError(f"{path} lies in no build folder of a project")
+    start = len(parts) - 1 - parts[::-1].index("build")
+    return "/".join(parts[start:])
 
 
 def bench_runs(root, bench):
@@ -169,7 +180,7 @@ def new_figure(rows=1, columns=1, **options):
 def finish(figure, source, out):
     """Name the script and the folder read, and write the figure."""
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.text(0.01, 0.01, f"{SCRIPT} from {shown(source)}", fontsize=5, color="0.4")
+    figure.text(0.01, 0.01, f"{SCRIPT} from {run_name(source)}, made by {MADE_BY}", fontsize=5, color="0.4")
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
     print(f"datasheet: wrote {shown(out)}")
@@ -266,10 +277,8 @@ def layout_drawing():
 def plot_layout(root, plots):
     """The drawn cells as sign-off extracted them."""
     drawing = layout_drawing()
-    figure = plt.figure(figsize=SIZE)
-    grid = figure.add_gridspec(2, 2, height_ratios=(1, 1.3))
-    axes = (figure.add_subplot(grid[0, :]), figure.add_subplot(grid[1, 0]), figure.add_subplot(grid[1, 1]))
-    for axis, cell in zip(axes, DRAWN_CELLS):
+    figure, axes = plt.subplots(3, 2, figsize=(SIZE[0], SIZE[1] * 1.6))
+    for axis, cell in zip(axes.flat, DRAWN_CELLS):
         path = Path(root) / "cells" / cell / "flat.gds"
         if not path.is_file():
             raise FileNotFoundError(f"{path}: no layout of {cell} in the sign-off run")
@@ -277,7 +286,8 @@ def plot_layout(root, plots):
     drawing.draw_legend(figure, fontsize=5)
     figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.legends[-1].set_bbox_to_anchor((0.5, 0.03))
-    figure.text(0.01, 0.01, f"{SCRIPT} with layout/plot.py from {shown(Path(root) / 'cells')}", fontsize=5, color="0.4")
+    figure.text(0.01, 0.01, f"{SCRIPT} with layout/plot.py from {run_name(Path(root) / 'cells')}, made by {MADE_BY}",
+                fontsize=5, color="0.4")
     out = Path(plots) / "layout.png"
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
@@ -311,6 +321,29 @@ def plot_transimpedance(root, plots):
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=6)
     finish(figure, Path(root) / "spec/model/tt", Path(plots) / "transimpedance.png")
+
+
+def plot_a1_sweep(root, plots):
+    """Pulse overshoot, settling and bandwidth against A1's unity-gain frequency, from the Python model at tt."""
+    channel, _ = read_model(root)
+    rows = a1_sweep.sweep(channel)
+    unity = np.array([row[0] for row in rows]) / 1e6
+    figure, (upper, lower) = new_figure(2, 1, sharex=True)
+    upper.semilogx(unity, [row[1] for row in rows], color="C3", linewidth=0.9)
+    upper.set_ylabel("overshoot (%)", fontsize=7, color="C3")
+    settling = upper.twinx()
+    settling.semilogx(unity, [row[2] * 1e6 for row in rows], color="C0", linewidth=0.9)
+    settling.set_ylabel("settling to 1% (us)", fontsize=7, color="C0")
+    lower.semilogx(unity, [row[3] / 1e6 for row in rows], color="C2", linewidth=0.9)
+    lower.set_ylabel("bandwidth (MHz)", fontsize=7)
+    lower.set_xlabel("A1 unity-gain frequency (MHz), dashed at the design's", fontsize=8)
+    upper.set_title("1 uA step with 2 pF, Python model fitted at tt", fontsize=9)
+    for axis in (upper, lower, settling):
+        axis.tick_params(labelsize=7)
+    for axis in (upper, lower):
+        axis.axvline(channel.a1_unity_hz / 1e6, color="0.5", linestyle="--", linewidth=0.8)
+        axis.grid(alpha=0.3, which="both")
+    finish(figure, Path(root) / "spec/model/tt", Path(plots) / "a1_sweep.png")
 
 
 # Tables of the datasheet, written between their markers in doc/datasheet.md
@@ -354,9 +387,9 @@ def power_of_ten(value):
 
 
 def characteristics_table(values, run):
-    lines = [f"From {run}. The source column says what was simulated: the extracted layout of the core "
-             "(input_stage, follower_p, follower_n) with the schematics of bias, the level shifters and "
-             "the trim DAC, or the Python model fitted to those blocks.", "",
+    lines = [f"From {run}. The source column says what was simulated: the extracted layouts of the six "
+             "leaf cells, joined by the estimated wire loads between blocks of the top cell, or the Python "
+             "model fitted to those blocks.", "",
              "| Parameter | Conditions | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
     for row, parameter, conditions, source in CHARACTERISTICS:
         least, typical, greatest, unit = spread(values, row)
@@ -365,7 +398,7 @@ def characteristics_table(values, run):
 
 
 def pulse_table(values, run):
-    lines = [f"From {run}, pulse bench, extracted core.", "",
+    lines = [f"From {run}, pulse bench, extracted leaves.", "",
              "| Corner | Overshoot (%) | Settling to 1% (us) |", "|---|---|---|"]
     overshoot = {where: value for name, where, value, _ in values if name == "pulse_overshoot"}
     settling = {where: value for name, where, value, _ in values if name == "pulse_settling"}
@@ -398,7 +431,7 @@ def merit_table(values, run):
     power = spread(values, "active_power")[2] * 1e-3
     ours = merit(bandwidth, gain, PAPER["photodiode_pf"], noise, power)
     paper = merit(PAPER["bandwidth_hz"], 10 ** (PAPER["gain_dbohm"] / 20), PAPER["photodiode_pf"], PAPER["noise_pa"], PAPER["power_mw"])
-    return [f"From {run} (worst corner of each figure, extracted core).", "",
+    return [f"From {run} (worst corner of each figure, extracted leaves).", "",
             "| | Bandwidth (MHz) | Gain (dBOhm) | Photodiode (pF) | Noise (pA/rtHz) | Power (uW) | FOM, eq. 10 | FOM, as the paper's Table 2 |",
             "|---|---|---|---|---|---|---|---|",
             f"| Sutiva | {bandwidth / 1e6:.2f} | {20 * math.log10(gain):.2f} | {PAPER['photodiode_pf']:g} | {noise:.2f} | {power * 1e3:.1f} | {power_of_ten(ours)} | {power_of_ten(ours * 1e3)} |",
@@ -425,7 +458,7 @@ def fill(text, name, lines):
 def write_tables(root, datasheet):
     values = read_values(root)
     stamp = time.strftime("%Y-%m-%d", time.gmtime((Path(root) / "spec" / "values.csv").stat().st_mtime))
-    run = f"the sign-off run of {stamp} (`signoff run signoff/sutiva.toml`, as .ci/run runs it)"
+    run = f"the sign-off run of {stamp} (`{MADE_BY}`)"
     text = Path(datasheet).read_text()
     for name, lines in (("characteristics", characteristics_table(values, run)), ("pulse", pulse_table(values, run)),
                         ("trim", trim_table(root)), ("merit", merit_table(values, run))):
@@ -441,6 +474,7 @@ PLOTS = (
     ("noise", plot_noise),
     ("layout", plot_layout),
     ("transimpedance", plot_transimpedance),
+    ("a1_sweep", plot_a1_sweep),
 )
 
 

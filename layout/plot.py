@@ -22,7 +22,7 @@ SHOWN = [
     ("Metal3", (30, 0), "#fb8c00"),
     ("MIM", (36, 0), "#6d4c41"),
 ]
-CELLS = ("input_stage", "follower_p", "follower_n")
+CELLS = ("input_stage", "trim_dac", "follower_p", "follower_n", "bias", "level_shifter")
 
 
 def polygons(path):
@@ -65,8 +65,8 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="PNG to write")
     arguments = parser.parse_args(argv)
 
-    figure, axes = plt.subplots(len(CELLS), 1, figsize=(7, 6.5))
-    for axis, cell in zip(axes, CELLS):
+    figure, axes = plt.subplots(3, 2, figsize=(8, 7.5))
+    for axis, cell in zip(axes.flat, CELLS):
         print(f"plot: reading {cell}")
         draw_cell(axis, Path(arguments.folder) / f"{cell}.gds", cell)
     draw_legend(figure)

@@ -139,32 +139,34 @@ def test_figure_must_appear_once_and_be_finite():
 
 def test_plots_are_drawn_at_their_size(tmp_path):
     print("checking the pulse, offset and layout plots on small runs")
-    write_pulse(tmp_path, "tt", 0.1)
-    write_trim(tmp_path, "tt_temp_27.0_vdd_3.3_sample_1", -63.0, 4.0)
-    write_trim(tmp_path, "tt_temp_27.0_vdd_3.3_sample_2", 72.0, 8.0)
-    for cell, width in zip(datasheet.DRAWN_CELLS, (110, 44, 32)):
-        write_cell(tmp_path, cell, width)
+    run = run_folder(tmp_path)
+    write_pulse(run, "tt", 0.1)
+    write_trim(run, "tt_temp_27.0_vdd_3.3_sample_1", -63.0, 4.0)
+    write_trim(run, "tt_temp_27.0_vdd_3.3_sample_2", 72.0, 8.0)
+    for cell, width in zip(datasheet.DRAWN_CELLS, (98, 55, 44, 32, 40, 20)):
+        write_cell(run, cell, width)
     plots = tmp_path / "plots"
     plots.mkdir()
-    datasheet.plot_pulse(tmp_path, plots)
-    datasheet.plot_offset(tmp_path, plots)
-    datasheet.plot_layout(tmp_path, plots)
-    for name in ("pulse.png", "offset.png", "layout.png"):
+    datasheet.plot_pulse(run, plots)
+    datasheet.plot_offset(run, plots)
+    datasheet.plot_layout(run, plots)
+    for name, size in (("pulse.png", (300, 500)), ("offset.png", (300, 500)), ("layout.png", (480, 500))):
         image = matplotlib.image.imread(plots / name)
-        assert image.shape[:2] == (300, 500)
+        assert image.shape[:2] == size
 
 
 def test_wake_plot_reads_the_wake_waveform(tmp_path):
     print("checking the wake plot on a wake-up with enable at 1 us and valid at 4 us")
+    run = run_folder(tmp_path)
     time = np.linspace(0, 12e-6, 1201)
     enable = np.where((time >= 1e-6) & (time < 9e-6), 1.2, 0.0)
     valid = np.where((time >= 4e-6) & (time < 9e-6), 1.2, 0.0)
     out = 1.6 - 0.1 * (1 - np.exp(-np.clip(time - 2e-6, 0, None) / 0.2e-6))
-    folder = tmp_path / "spec/wake/tt"
+    folder = run / "spec/wake/tt"
     folder.mkdir(parents=True)
     np.savetxt(folder / "wake", np.column_stack([time, enable, valid, out, np.full_like(time, 1.6)]))
-    datasheet.plot_wake(tmp_path, tmp_path)
-    assert matplotlib.image.imread(tmp_path / "wake.png").shape[:2] == (300, 500)
+    datasheet.plot_wake(run, run)
+    assert matplotlib.image.imread(run / "wake.png").shape[:2] == (300, 500)
 
 
 def test_wake_plot_garbled_waveform_fails(tmp_path):
@@ -177,19 +179,27 @@ def test_wake_plot_garbled_waveform_fails(tmp_path):
 
 def test_layout_missing_cell_fails(tmp_path):
     write_cell(tmp_path, "input_stage", 110)
-    with pytest.raises(FileNotFoundError, match="follower_p"):
+    with pytest.raises(FileNotFoundError, match="trim_dac"):
         datasheet.plot_layout(tmp_path, tmp_path)
+
+
+def run_folder(root):
+    """A sign-off run folder inside a build folder, where the plot footers find its name."""
+    folder = root / "build" / "signoff" / "sutiva"
+    folder.mkdir(parents=True)
+    return folder
 
 
 def test_main_names_every_missing_run(tmp_path, capsys):
     print("checking that a run with pulse results alone fails and names the rest")
-    write_pulse(tmp_path, "tt", 0.1)
-    assert datasheet.main([str(tmp_path), "--plots", str(tmp_path / "plots"), "--datasheet", str(tmp_path / "sheet.md")]) == 1
+    run = run_folder(tmp_path)
+    write_pulse(run, "tt", 0.1)
+    assert datasheet.main([str(run), "--plots", str(tmp_path / "plots"), "--datasheet", str(tmp_path / "sheet.md")]) == 1
     errors = capsys.readouterr().err
     assert (tmp_path / "plots/pulse.png").is_file()
     for missing in ("wake", "trim", "noise", "input_stage", "model"):
         assert missing in errors
-    assert "6 parts missing" in errors
+    assert "7 parts missing" in errors
 
 
 def test_main_without_a_run_fails(tmp_path, capsys):
@@ -247,3 +257,11 @@ def test_power_of_ten():
     assert datasheet.power_of_ten(1.65e12) == "1.6 x 10^12"
     assert datasheet.power_of_ten(7.6e11) == "7.6 x 10^11"
     assert datasheet.power_of_ten(2.0) == "2.0 x 10^0"
+
+
+def test_run_name_starts_at_the_build_folder():
+    print("checking the run name in the plot footers")
+    assert datasheet.run_name("/tmp/clone/build/signoff/sutiva") == "build/signoff/sutiva"
+    assert datasheet.run_name("/tmp/build/clone/build/signoff/sutiva/cells") == "build/signoff/sutiva/cells"
+    with pytest.raises(ValueError, match="no build folder"):
+        datasheet.run_name("/tmp/clone/runs/sutiva")
