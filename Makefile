@@ -75,6 +75,12 @@ offset-spread: build
 a1-sweep: python-packages
 	$(PYTHON) model/a1_sweep.py $(SIGNOFF_RUN)/spec/model/tt/model_params.json
 
+# start points of the trim bench's operating points, solved in a trim run folder of a finished sign-off run
+TRIM_RUN ?= $(SIGNOFF_RUN)/spec/trim/tt_temp_27_vdd_3.3_sample_1
+.PHONY: trim-start
+trim-start: python-packages build/.spiceinit
+	$(PYTHON) benches/trim_start.py $(TRIM_RUN)
+
 # datasheet plots, read from a finished sign-off run
 .PHONY: datasheet
 datasheet: python-packages

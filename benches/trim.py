@@ -24,6 +24,8 @@ BENCH_SUPPLY = "vbench bench 0 {vdd}"
 INNER_NODE = re.compile(r"[#(]")
 # node pairs of a level shifter's latch that trade places when its input flips
 SHIFTER_PAIRS = (("lat", "latb"), ("a_mid", "ab_mid"))
+START = ROOT / "benches/trim_start.txt"
+START_CODES = (0, 8)
 
 
 def code_pins(code):
@@ -107,6 +109,29 @@ def flipped(voltages, old_code, new_code, logic):
             if node in voltages:
                 result[node] = value
     return result
+
+
+def read_start(path):
+    """Start points by code, {code: {node: volts}}, from a file of 'code node volts' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no start points; make trim-start writes them")
+    points = {}
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        fields = line.split()
+        try:
+            code, node, volts = int(fields[0]), fields[1], float(fields[2])
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}:{number}: expected 'code node volts', read '{line}'") from None
+        if len(fields) != 3 or not math.isfinite(volts):
+            raise ValueError(f"{path}:{number}: expected 'code node volts', read '{line}'")
+        points.setdefault(code, {})[node] = volts
+    missing = [code for code in START_CODES if code not in points]
+    if missing:
+        raise ValueError(f"{path}: no start point for codes {missing}")
+    return points
 
 
 def magnitude_na(offset):
@@ -248,8 +273,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature, supply = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     logic = float(os.environ["SIGNOFF_VDDL"])
+    starts = read_start(START)
     deck = folder / "trim.sp"
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], control=nodeset_lines(starts[0])))
     print(f"trim: sample {os.environ.get('SIGNOFF_SEED', '')} at {os.environ.get('SIGNOFF_CORNER', '')}, final {temperature:g} C {supply:g} V")
 
     shunt = re.search(r"rshunt=(\S+)", Path(os.environ["SIGNOFF_HEADER"]).read_text())
@@ -262,20 +288,27 @@ def main():
         spice.command(line)
     spice.command(f"source {deck}")
 
-    # Start every operating point after the first from the node sets of a solution at 27 C and 3.3 V:
-    # the same code's if it was measured, else the latest of the same sign, else code 0's. The level
-    # shifters of the bits that differ are flipped in the node sets, since a latch started in its old
-    # state sends the operating point into gmin stepping. A sinking code's mirror carries no current
-    # at code 0, so the first sinking code still needs gmin stepping.
+    # Start each operating point from node sets: those of the same code's solution at 27 C and 3.3 V
+    # if it was measured, else of the latest solution of the same sign, else of code 0's solution
+    # for a sourcing code and of the committed start point of code +8 for a sinking one, whose mirror
+    # carries no current at code 0. The first comes from the committed start point of code 0. The
+    # level shifters of the bits that differ are flipped in the node sets, since a latch started in
+    # its old state sends the operating point into gmin stepping. Node sets only start the
+    # operating point, so a stale start point costs time and changes no result.
     solved, loaded = {}, {"node sets": None}
 
     def guide(code):
         kind = (code > 0) - (code < 0)
         same_sign = [known for known in solved if (known > 0) - (known < 0) == kind]
-        base = code if code in solved else (same_sign[-1] if same_sign else 0 if 0 in solved else None)
-        if base is None:
-            return
-        lines = nodeset_lines(flipped(solved[base], base, code, logic))
+        if code in solved:
+            base, values = code, solved[code]
+        elif same_sign:
+            base, values = same_sign[-1], solved[same_sign[-1]]
+        elif kind > 0:
+            base, values = START_CODES[1], starts[START_CODES[1]]
+        else:
+            base, values = (0, solved[0]) if 0 in solved else (0, starts[0])
+        lines = nodeset_lines(flipped(values, base, code, logic))
         if lines != loaded["node sets"]:
             path = folder / f"trim_{('sourcing', 'idle', 'sinking')[kind + 1]}.sp"
             path.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], control=lines))
@@ -299,6 +332,7 @@ def main():
         return offset
 
     # measure code 0 at 27 C and 3.3 V
+    loaded["node sets"] = nodeset_lines(starts[0])
     untrimmed = measure(0)
 
     # show that reloading the deck with its node sets keeps the sample

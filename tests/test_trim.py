@@ -1,10 +1,12 @@
 """Trim code search"""
 
 import math
+from pathlib import Path
 
 import pytest
 
 import trim
+import trim_start
 
 
 def linear_dac(offset, lsb):
@@ -192,3 +194,33 @@ def test_flip_skips_a_pair_the_netlist_lacks_and_refuses_a_bad_code():
     assert after == {"xdut.mag1_h": 3.3, "xdut.mag1_hb": 0.0, "xdut.xls_t1.lat": 0.1}
     with pytest.raises(ValueError):
         trim.flipped(before, 0, 16, 1.2)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_start_points_read_by_code():
+    print("checking the start points of code 0 and code +8")
+    points = trim.read_start(CASES / "trim_start_known.txt")
+    assert points == {0: {"xdut.nbias": 0.81, "out": 1.6}, 8: {"xdut.nbias": 0.83, "xdut.xtrim.mirror": 0.62}}
+
+
+def test_start_points_refuse_a_bad_file(tmp_path):
+    print("checking a garbled, a short and a missing start point file")
+    with pytest.raises(ValueError, match="expected 'code node volts'"):
+        trim.read_start(CASES / "trim_start_garbled.txt")
+    with pytest.raises(ValueError, match=r"no start point for codes \[8\]"):
+        trim.read_start(CASES / "trim_start_one_code.txt")
+    with pytest.raises(FileNotFoundError):
+        trim.read_start(tmp_path / "none.txt")
+
+
+def test_start_file_leaves_out_inner_nodes_and_names_its_run(tmp_path):
+    print("checking the lines the start point generator writes")
+    lines = trim_start.start_lines({8: {"out": 1.5, "vdd#branch": 1e-3}, 0: {"xdut.nbias": 0.8125, "out": 1.6}})
+    assert lines == ["0 out 1.6", "0 xdut.nbias 0.8125", "8 out 1.5"]
+    run = tmp_path / "build" / "signoff" / "sutiva" / "spec" / "trim" / "tt_sample_1"
+    run.mkdir(parents=True)
+    assert trim_start.run_name(run) == "build/signoff/sutiva/spec/trim/tt_sample_1"
+    with pytest.raises(ValueError):
+        trim_start.run_name(tmp_path)
