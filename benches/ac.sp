@@ -8,6 +8,10 @@ Sutiva transimpedance against frequency with 2 pF
 .lib cornerCAP.lib cap_typ
 .param pdac=1 cpd=2p
 
+* Start each operating point in gmin stepping. The direct Newton start lost
+* the 2 uA point at ss, -20 C once every leaf was extracted.
+.option noopiter
+
 .control
 * bandwidth at no, half and full photocurrent
 foreach current 0 1u 2u

@@ -8,6 +8,10 @@ Sutiva input-referred current noise with 2 pF
 .lib cornerCAP.lib cap_typ
 .param cpd=2p
 
+* Start each operating point in gmin stepping. The direct Newton start lost
+* the 2 uA point at ss, -20 C once every leaf was extracted.
+.option noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames
