@@ -8,7 +8,10 @@ Sutiva supply sequencing with vddl absent
 .param vdd=3.3 vddl=1.2
 .param start=0 ramp=0
 .param edge=2n
-.option method=gear reltol=1e-4
+* Take the truncation error at face value (trtol 1, not 7). With the bias cell
+* extracted, the run at ss, -20 C stopped with 'timestep too small' after the
+* release of pd_in.
+.option method=gear reltol=1e-4 trtol=1
 
 * Give every node 1 TOhm to ground. The off stack of the vddl detector
 * otherwise leaves nodes with no DC path, and the operating point fails.

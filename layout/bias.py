@@ -24,34 +24,30 @@ SMALL_ROW = 19.0       # Activ bottom of the small devices
 
 # Metal2 tracks (y) between the matching row and the small devices, and above the small devices
 BELOW_SMALL = {"vss": 9.4, "vdd": 10.0, "feed": 10.6, "kick": 11.2, "pcas": 11.8, "nbias": 12.4, "pbias": 13.0,
-               "iref": 13.6, "ncas": 14.2, "ndiode": 14.8, "kick_top": 15.4, "pkick_bottom": 16.0, "pkick": 16.6,
+               "iref": 13.6, "ncas": 14.2, "ndiode": 14.8, "kick_top": 15.4,
                "senseb": 17.2, "force": 17.8}
-ABOVE_SMALL = {"ncas": 22.0, "ndiode": 22.6, "kick": 23.2, "pkick": 23.8, "pcas": 24.4, "senseb": 25.0,
-               "sense": 25.6, "pd": 26.2, "en": 26.8, "nbias": 27.4}
+ABOVE_SMALL = {"ncas": 22.0, "ndiode": 22.6, "kick": 23.2, "pcas": 24.4, "senseb": 25.0,
+               "sense": 25.6, "pd": 26.2, "en": 27.4, "nbias": 28.0}
 
 # small devices: kit device, w, l, ng, Activ left, gate net, strip nets left to right
 SMALL_NMOS = [
     ("xref_on", "2u", "0.5u", "1", 2.0, "en", ["iref", "nbias"]),
-    ("xn_off", "1u", "0.5u", "1", 4.2, "pd", ["nbias", "vss"]),
+    ("xn_off", "2u", "0.5u", "1", 4.2, "pd", ["nbias", "vss"]),
     ("xpcascode", "10u", "4u", "5", 11.93, "ncas", ["feed", "pbias"] * 3),
     ("xndiode1", "2u", "8u", "1", 35.6, "ncas", ["ndiode", "ncas"]),
     ("xndiode2", "2u", "8u", "1", 46.0, "ndiode", ["ndiode", "vss"]),
-    ("xpkick_on", "1u", "0.5u", "1", 56.75, "en", ["vss", "pkick_bottom"]),
     ("xinv_n", "0.3u", "1u", "1", 58.6, "sense", ["vss", "senseb"]),
     ("xdrive_n", "2u", "0.5u", "1", 61.0, "senseb", ["vss", "force"]),
-    ("xpkick_arm", "0.5u", "0.5u", "1", 63.9, "pd", ["vss", "pkick"]),
     ("xkick_stop", "2u", "7u", "1", 65.7, "nbias", ["vss", "kick"]),
     ("xkick", "0.3u", "3u", "1", 74.0, "kick", ["nbias", "kick_top"]),
 ]
 SMALL_PMOS = [
     ("xkick_arm", "2u", "0.5u", "1", 80.9, "en", ["vdd", "kick"]),
     ("xkick_on", "1u", "0.5u", "1", 83.1, "pd", ["vdd", "kick_top"]),
-    ("xpkick", "0.5u", "2u", "1", 85.3, "pkick", ["pcas", "pkick_bottom"]),
-    ("xpkick_stop", "0.3u", "4u", "1", 89.0, "pcas", ["vdd", "pkick"]),
     ("xdrive_p", "1u", "0.5u", "1", 94.7, "senseb", ["vdd", "force"]),
     ("xinv_p", "0.3u", "4u", "1", 96.9, "sense", ["vdd", "senseb"]),
-    ("xp_off", "1u", "0.5u", "1", 103.4, "en", ["vdd", "pbias"]),
-    ("xc_off", "1u", "0.5u", "1", 105.6, "en", ["vdd", "pcas"]),
+    ("xp_off", "2u", "0.5u", "1", 103.4, "en", ["vdd", "pbias"]),
+    ("xc_off", "2u", "0.5u", "1", 105.6, "en", ["vdd", "pcas"]),
     ("xcdiode", "0.7u", "10u", "1", 107.8, "pcas", ["vdd", "pcas"]),
     ("xnsource", "0.7u", "10u", "1", 119.5, "pcas", ["vdd", "ncas"]),
 ]
@@ -250,7 +246,7 @@ def small_devices(top, below, above):
     rect(top, "NWell", 79.18, SMALL_ROW - 0.8, tie.right + 0.62, SMALL_ROW + 2.8)
 
     # join the nets on both sides of the small devices with Metal3 spines
-    for net, x in (("ncas", 9.6), ("ndiode", 33.6), ("kick", 78.4), ("pkick", 87.5), ("pcas", 93.0), ("senseb", 60.8),
+    for net, x in (("ncas", 9.6), ("ndiode", 33.6), ("kick", 78.4), ("pcas", 93.0), ("senseb", 60.8),
                    ("nbias", 68.5)):
         spine(top, x, below.spine(top, net, x), above.spine(top, net, x))
 

@@ -48,16 +48,10 @@ xkick kick_top kick nbias vss sg13_hv_nmos w=0.3u l=3u
 xkick_arm kick en vdd vdd sg13_hv_pmos w=2u l=0.5u
 xkick_stop kick nbias vss vss sg13_hv_nmos w=2u l=7u
 
-* pcas start-up kick
-xpkick_on pkick_bottom en vss vss sg13_hv_nmos w=1u l=0.5u
-xpkick pkick_bottom pkick pcas vdd sg13_hv_pmos w=0.5u l=2u
-xpkick_arm pkick pd vss vss sg13_hv_nmos w=0.5u l=0.5u
-xpkick_stop pkick pcas vdd vdd sg13_hv_pmos w=0.3u l=4u
-
 * power-down pulls
-xn_off nbias pd vss vss sg13_hv_nmos w=1u l=0.5u            ; short, no DC current when on
-xp_off pbias en vdd vdd sg13_hv_pmos w=1u l=0.5u            ; short, no DC current when on
-xc_off pcas en vdd vdd sg13_hv_pmos w=1u l=0.5u             ; short, no DC current when on
+xn_off nbias pd vss vss sg13_hv_nmos w=2u l=0.5u            ; short and wide, so the lines fall fast at power-down
+xp_off pbias en vdd vdd sg13_hv_pmos w=2u l=0.5u            ; as xn_off
+xc_off pcas en vdd vdd sg13_hv_pmos w=2u l=0.5u             ; as xn_off
 
 * vddl detector pull-up, a long diode and two devices gated by vddl
 xdrop1 drop1 tap vdd vdd sg13_hv_pmos w=0.3u l=10u          ; seven in series, a 70 um diode that holds the current to 1 to 16 nA
