@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 # bias layout
 
-import collections
 import sys
 
 import gdstk
 
 import cells
-from cells import Box, rect, via, wire
+from cells import Band, Box, level, middle, rect, spine, via, wire
 
 TRACK = 0.3
 N_PITCH, P_PITCH = 2.6, 3.6
@@ -51,43 +50,6 @@ SMALL_PMOS = [
     ("xcdiode", "0.7u", "10u", "1", 107.8, "pcas", ["vdd", "pcas"]),
     ("xnsource", "0.7u", "10u", "1", 119.5, "pcas", ["vdd", "ncas"]),
 ]
-
-
-def middle(box):
-    return (box.left + box.right) / 2
-
-
-def level(box):
-    return (box.bottom + box.top) / 2
-
-
-class Band:
-    """Metal2 tracks at fixed levels, each drawn between its outermost taps."""
-
-    def __init__(self, levels):
-        self.levels = levels
-        self.taps = collections.defaultdict(list)
-
-    def drop(self, cell, net, x, start):
-        """Metal1 from a strip or contact bar at (x, start) to the net's track, with its via."""
-        wire(cell, "Metal1", [(x, start), (x, self.levels[net])])
-        via(cell, x, self.levels[net])
-        self.taps[net].append(x)
-
-    def spine(self, cell, net, x):
-        """A via up to a Metal3 spine at x from the net's track: the track's level."""
-        via(cell, x, self.levels[net], "Metal2", "Metal3")
-        self.taps[net].append(x)
-        return self.levels[net]
-
-    def draw(self, cell):
-        for net, xs in self.taps.items():
-            y = self.levels[net]
-            rect(cell, "Metal2", min(xs) - 0.25, y - TRACK / 2, max(xs) + 0.25, y + TRACK / 2)
-
-
-def spine(cell, x, low, high):
-    rect(cell, "Metal3", x - 0.1, min(low, high), x + 0.1, max(low, high))
 
 
 def tie_dummy(cell, dummy, side):

@@ -246,6 +246,43 @@ def wire(cell, layer, points, width=None):
         rect(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
 
+def middle(box):
+    return (box.left + box.right) / 2
+
+
+def level(box):
+    return (box.bottom + box.top) / 2
+
+
+class Band:
+    """Metal2 tracks at fixed levels, each drawn between its outermost taps."""
+
+    def __init__(self, levels, track=0.3):
+        self.levels, self.track = levels, track
+        self.taps = collections.defaultdict(list)
+
+    def drop(self, cell, net, x, start):
+        """Metal1 from a strip or contact bar at (x, start) to the net's track, with its via."""
+        wire(cell, "Metal1", [(x, start), (x, self.levels[net])])
+        via(cell, x, self.levels[net])
+        self.taps[net].append(x)
+
+    def spine(self, cell, net, x):
+        """A via up to a Metal3 spine at x from the net's track: the track's level."""
+        via(cell, x, self.levels[net], "Metal2", "Metal3")
+        self.taps[net].append(x)
+        return self.levels[net]
+
+    def draw(self, cell):
+        for net, xs in self.taps.items():
+            y = self.levels[net]
+            rect(cell, "Metal2", min(xs) - 0.25, y - self.track / 2, max(xs) + 0.25, y + self.track / 2)
+
+
+def spine(cell, x, low, high):
+    rect(cell, "Metal3", x - 0.1, min(low, high), x + 0.1, max(low, high))
+
+
 def label(cell, text, layer, x, y):
     """A port name on a metal's label layer (datatype 25), read by LVS as the net of the metal under it."""
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LAYERS[layer][0], texttype=25))

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 # trim_dac layout
 
-import collections
 import sys
 
 import gdstk
 
 import cells
-from cells import Box, rect, via, wire
+from cells import Band, Box, level, middle, rect, spine, via, wire
 
 TRACK = 0.3
 GAP = 0.6              # between the units of a row
@@ -60,43 +59,6 @@ ABOVE_SWITCHES = {"pd": 15.2}
 BELOW_SWITCHES = {"selected": 12.8, "dump": 12.2, "selected_on": 11.6, "dump_on": 11.0, "mirror": 10.4, "in": 9.8, "vss": 9.2}
 BETWEEN_MIRROR_ROWS = {"mirror_mid": 6.3, "output_mid": 5.7, "vss": 5.1}
 BELOW_MIRROR = {"mirror_low": -0.8, "output_low": -1.4}
-
-
-def middle(box):
-    return (box.left + box.right) / 2
-
-
-def level(box):
-    return (box.bottom + box.top) / 2
-
-
-class Band:
-    """Metal2 tracks at fixed levels, each drawn between its outermost taps."""
-
-    def __init__(self, levels):
-        self.levels = levels
-        self.taps = collections.defaultdict(list)
-
-    def drop(self, cell, net, x, start):
-        """Metal1 from a strip or contact bar at (x, start) to the net's track, with its via."""
-        wire(cell, "Metal1", [(x, start), (x, self.levels[net])])
-        via(cell, x, self.levels[net])
-        self.taps[net].append(x)
-
-    def spine(self, cell, net, x):
-        """A via up to a Metal3 spine at x from the net's track: the track's level."""
-        via(cell, x, self.levels[net], "Metal2", "Metal3")
-        self.taps[net].append(x)
-        return self.levels[net]
-
-    def draw(self, cell):
-        for net, xs in self.taps.items():
-            y = self.levels[net]
-            rect(cell, "Metal2", min(xs) - 0.25, y - TRACK / 2, max(xs) + 0.25, y + TRACK / 2)
-
-
-def spine(cell, x, low, high):
-    rect(cell, "Metal3", x - 0.1, min(low, high), x + 0.1, max(low, high))
 
 
 def finger_contact(cell, placed, index, side="top"):
