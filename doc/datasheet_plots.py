@@ -17,6 +17,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import matplotlib.ticker
 from matplotlib.ticker import FormatStrFormatter
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,7 +30,8 @@ import sutiva_model
 
 SCRIPT = "doc/datasheet_plots.py"
 DEFAULT_RUN = "build/signoff/sutiva"
-MADE_BY = "signoff run signoff/sutiva.toml, as .ci/run runs it"
+COMMAND = "signoff run signoff/sutiva.toml"
+MADE_BY = f"{COMMAND}, as .ci/run runs it"
 SIZE = (5, 3)
 DPI = 100
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -343,6 +345,8 @@ def plot_a1_sweep(root, plots):
     for axis in (upper, lower):
         axis.axvline(channel.a1_unity_hz / 1e6, color="0.5", linestyle="--", linewidth=0.8)
         axis.grid(alpha=0.3, which="both")
+    lower.set_xticks([0.3, 0.5, 1, 2, 4], ["0.3", "0.5", "1", "2", "4"])
+    lower.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     finish(figure, Path(root) / "spec/model/tt", Path(plots) / "a1_sweep.png")
 
 
@@ -458,7 +462,7 @@ def fill(text, name, lines):
 def write_tables(root, datasheet):
     values = read_values(root)
     stamp = time.strftime("%Y-%m-%d", time.gmtime((Path(root) / "spec" / "values.csv").stat().st_mtime))
-    run = f"the sign-off run of {stamp} (`{MADE_BY}`)"
+    run = f"the sign-off run of {stamp} (`{COMMAND}`, as .ci/run runs it)"
     text = Path(datasheet).read_text()
     for name, lines in (("characteristics", characteristics_table(values, run)), ("pulse", pulse_table(values, run)),
                         ("trim", trim_table(root)), ("merit", merit_table(values, run))):
