@@ -321,7 +321,100 @@ scratch copy.
      - Each of the 324 trim runs takes about 20 s, which brings the CI
        estimate to about 227 of the 240 core-minutes allowed, about 114
        minutes on 2 cores.
-     - None yet. The choice of code at 27 C and 3.3 V is repeated for each
-       of the nine conditions, because testbenches share no results. The
-       whole run measured 154 core-minutes and 24 minutes on 8 cores.
+     - The choice of code at 27 C and 3.3 V is still repeated for each of
+       the nine conditions, because testbenches share no results, but
+       every operating point now starts from node sets of a nearby
+       solution or of committed start points, and none goes through gmin
+       stepping. The 324 runs took 36 core-minutes in the clean-clone CI
+       run with every leaf extracted, and the whole run 95 core-minutes
+       and 16 minutes on 8 cores.
      - The timed CI run, recorded in the design notes.
+
+Review of the modes, the remaining leaves and the hard macro
+------------------------------------------------------------
+
+The plan's sections on the released channel, the remaining leaves, the
+ambient-light cancellation, the bandwidth select, the hard macro and the CI
+budget were reviewed by reading, by one reviewer with the specification, the
+plan, the landed netlists and the kit's corner files. Its figures are hand
+calculations. The rows named for M1 to M4 belong to the two modes and are
+built with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - serious
+     - The ambient loop closes through out, so a switched-in bandwidth
+       bank puts its pole inside the loop. At tt with 10 uA of ambient
+       light and code 3 the output pole is 0.31 MHz against an f_u of
+       1.1 MHz, and the margin is about 30 degrees (about 20 degrees at ss,
+       -20 C, where a 5 uA step rings by about half).
+     - Both banks are open while the loop tracks. They are held at vload,
+       and tracking nulls out to vload, so their return at the hold edge
+       moves out only by the residual.
+     - Rows ``alc_loop_margin`` and ``alc_acquire`` at codes 0 and 3, with
+       the modes.
+   * - M2
+     - serious
+     - The windows of ``narrow_bandwidth`` were narrower than the spread
+       of the kit's load and capacitors (2.6 to 1). Code 1 gives about
+       2.0 MHz at ff, 85 C against 1.6 MHz, and code 3 needs 3.5 us to
+       settle at ss, -20 C against 4 us.
+     - The windows follow the kit's corners: 0.7 to 2.2 MHz for code 1
+       and 0.19 to 0.6 MHz for code 3, and code 3 settles within 5 us.
+     - Rows ``narrow_bandwidth`` and ``narrow_settling`` at the five
+       corners, with the bandwidth select.
+   * - M3
+     - serious
+     - The sequencer raises valid 0.6 us after pd_out whatever the code.
+       In code 3 out needs 2.3 us at tt and 3.5 us at ss, -20 C to settle,
+       so out is 30 to 45% short of its step when valid rises.
+     - The sequencer reads bw1 and bw0 and waits a count of cycles for
+       each code before valid. The specification's 5 us holds in codes 0
+       and 1, and the datasheet gives codes 2 and 3.
+     - ``narrow_wake`` at code 1, valid after settling in codes 1 to 3,
+       and the sequencer's testbench for each code, with the bandwidth
+       select.
+   * - M4
+     - moderate
+     - The ambient loop nulls out - vload, so its OTA's offset leaves
+       Vos/Rload. At ff, 85 C (66 kOhm) a 1 mV sigma gives 15.3 nA sigma,
+       whose 3 sigma of 46 nA alone exceeds the 40 nA budget.
+     - The OTA is sized for 0.65 mV sigma, and the spread row runs at tt
+       and ff, 85 C.
+     - Row ``alc_residual_spread`` at tt and ff_hot, with the ambient
+       loop.
+   * - M5
+     - moderate
+     - The node shunt of ``signoff/sutiva.toml`` (1 TOhm on every node)
+       puts 2.1 to 2.6 pA on the ambient loop's hold node, against a
+       droop budget of about 3.6 pA, in the direction of
+       over-cancellation.
+     - The shunt stays for now. The whole-chip operating point needs a
+       pull-down of at least 0.1 pA/V (10 TOhm) on the vddl detector's
+       tap, first pull node or sense, and none of the drawable devices
+       tried gives it without adding to the detector's 6.3 nA or moving
+       its trip points. The ambient loop's hold-state rows must not
+       start from an operating point, and their droop is taken from the
+       hold node's own leakage.
+     - The attempts in the design notes (Node shunt kept for the vddl
+       detector). ``alc_droop`` at ss_hot and ff_hot, with the ambient
+       loop.
+   * - M6
+     - moderate
+     - The residual rows would need about 32 whole-chip transients of
+       120 us each, about 380 core-minutes at the pulse bench's rate,
+       against the 67 core-minutes left of the 240.
+     - A residual is read from a tracking operating point and a short
+       transient through the hold edge. The trim runs, which took 15 of
+       the 23 minutes of ``signoff/sutiva.toml``, now start each
+       operating point from the node sets of a nearby solution.
+     - The timed clean-clone CI run, recorded in the design notes with
+       the five slowest testbenches.

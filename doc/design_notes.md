@@ -96,6 +96,58 @@ Each drawn cell's own testbench was run once, outside CI, on its extracted netli
 
 Every cell worked and met its row at each crossing. input_stage and follower_n were run again after their last change (the clamp of M12's gate to vref, the out-side keepers).
 
+The three cells drawn later were run the same way at ss, -20 C, 3.0 V (the cells' own ss_cold corner in the clean-clone CI run) and at ff, 85 C, 3.0 V, and input_stage again after its nulling resistor was folded into segments. None of the three later cells holds a passive, and the hand runs with the passives against the transistors were not repeated for the folded input_stage.
+
+| Cell | Figure | ss, -20 C, 3.0 V | ff, 85 C, 3.0 V |
+|---|---|---|---|
+| input_stage (folded resistor) | phase margin with 2 pF, lowest of M12 at 4.4 and 7.6 uA | 82.5 deg | 66.1 deg |
+| bias | latest gate line within 1% of final after pd_bias | 0.69 us | 0.77 us |
+| level_shifter | delay from a to y at vddl 1.08 V | 6.2 ns | 5.1 ns |
+| trim_dac | smallest and largest step over codes 1 to 15 | 39.06 and 40.42 nA | 39.10 and 40.62 nA |
+
+Each met its row at both crossings.
+
+## Slow gate lines after the release of pd_bias
+
+Loaded with the gate area of the leaves they feed (nbias 256 um2, pbias 600.6 um2, pcas 20 um2), the bias cell's lines took 1.43 to 1.63 us to come within 1% of final after pd_bias fell, against 1 us for the cell's row, and nbias was the slowest. nbias now has a start-up kick, a small NMOS that feeds it from vdd after the release until a stop device, gated by nbias itself, pulls the kick's gate down as the line arrives. The kick draws nothing once the line has settled (12.06 uA at tt with and without it) and nothing more in power-down. The extracted cell settles in 0.70, 0.69 and 0.95 us at tt, ss, -20 C and ff, 85 C (`signoff run signoff/bias.toml`), with pcas the last line at tt and ff, 85 C and pbias at ss, -20 C.
+
+## Kick overshoot from the kick node's wiring
+
+The first bias layout had a kick on pcas as well, and the kick nodes carried 20 and 15 fF of wiring. The kicks stopped late, nbias overshot by 8% and pcas by 10%, and the settling time at ff, 85 C grew from 0.44 to 1.10 us. The kick devices now sit beside each other (6.7 fF on the kick node), and the stop device is 2 um by 7 um instead of an nbias unit. The settling time does not fall steadily with that length (0.84, 0.76 and 0.88 us at worst for 6, 7 and 8 um), so its margin depends on the drawn wiring.
+
+## Output excursion at power-down with the bias cell drawn
+
+With the first drawn bias cell, out rose 120.3 mV above vload at the dark power-down of ff, 85 C in the wake testbench (every leaf extracted), against 100 mV, and 101 mV at ff, -20 C. At that power-down every pd pin rises at once, and nbias fell and pcas rose more slowly than before (0.58 V and 2.08 V 5 ns after enable fell, against 0.50 V and 2.30 V with the old schematic) while pd_out steered the output currents. Runs with the bias schematic in an otherwise extracted channel showed where the time went: 72.1 mV without kicks, 91.2 mV with both kicks, 94.2 mV with both arming devices made weak (0.3 um by 4 um), 83.8 mV with the pcas kick alone and 80.3 mV with the nbias kick alone. Adding the extracted cell's capacitances one at a time to the schematic showed that 12 fF between the pd and en tracks, which run side by side and switch in opposite directions, alone raised it from 80.1 to 98.7 mV.
+
+Three changes brought it back. The pcas kick was taken out, since the lines meet their row without it (the nbias kick alone is needed, without it they took 1.75 us), which gave 113.0 mV. The pd and en tracks were moved 1.2 um apart, which cut their coupling to 3.9 fF and gave 105.5 mV. The power-down pulls of nbias, pbias and pcas were widened from 1 to 2 um, so the lines fall as fast as before, which gave 57.4 mV at ff, 85 C and 64.3 mV at ff, -20 C. The same change moves the excursion below vload at ss, -20 C from 229 to 336 mV, inside its 400 mV.
+
+## Supply testbench with the bias cell drawn
+
+With the bias cell extracted, the supply testbench at ss, -20 C stopped with 'timestep too small' about 0.1 to 0.6 us after the release of pd_in, in the first two latch starts. A 100 fF capacitor on the bench's reference mirror did not help. The deck now sets trtol to 1, so the time step follows the truncation error without the default margin of 7, and all three cases ran (246 s against about 215 s).
+
+## Operating points of the ac and noise testbenches
+
+With every leaf extracted, the operating point at 2 uA of the ac and noise testbenches at ss, -20 C failed in gmin stepping, source stepping and the transient fallback, while the same point converged with any one leaf left schematic. More Newton iterations (itl1 400), more gmin steps and gear integration did not help. Both decks now set noopiter, which starts each operating point in gmin stepping, and the point then converged (8.99 MHz, as with the schematic leaves).
+
+## Node shunt kept for the vddl detector
+
+Without the configuration's 1 TOhm node shunt, the whole-chip operating point fails at tt, with the old bias cell as well. ngspice's transient fallback then lands in another state (32.4 uA instead of 34.6 uA), and the dc testbench gave no value at any of the five corners. Taking out the vddl detector makes the point converge, and so does a pull-down of at least 0.1 pA/V (10 TOhm) to vss on the detector's tap, its first pull node or sense alone. None of the drawable devices tried gives that without changing the detector:
+
+- an off NMOS (0.3 um by 10 um, gate at vss) on sense or on tap leaks far less than 0.1 pA/V, and the point still fails;
+- four or five diode-connected NMOS from sense to vss do not help either, add about 100 nA at ff, 85 C while vddl is absent and move the detector's trip points by 5 to 7 mV;
+- a second sense stack in parallel does not help and moves the threshold;
+- no rhigh that fits reaches 10 TOhm, and any smaller one draws more than the detector's 6.3 nA.
+
+The shunt therefore stays in `signoff/sutiva.toml`, and the testbenches of the DAC keep their own. The detector is unchanged (6.3 nA at tt, trips at 0.954 V rising and 0.915 V falling on a 500 us ramp of vddl).
+
+## Level shifter edges at power-down
+
+With the first drawn level shifter, and bias and the trim DAC still schematic, out rose 106.9 mV above vload at the power-down of ff, 85 C in the wake testbench, against 100 mV. The wiring on the latch nodes (2.2 fF between lat and latb, about 1 fF from each output wire beside its driver's gate) slowed the weak latch PMOS, so en_out_h fell 0.9 ns after pd_out_h instead of 0.5 ns, and follower_n's cancellation of the feedthrough relies on those two edges meeting. The static clear track now runs between lat and latb, each output rises in a column 0.6 um in from its driver, and the NMOS that pulls yb down is 1 um wide instead of 0.5 um, so yb falls in step with y. out then rose 91.6 mV above vload at ff, 85 C, with bias and the trim DAC still schematic. The shifter's own testbench at first loaded y with the pd_out gates, while the pd_in gates (33.3 um2, with more wide short devices) make the slower edge, and it now loads y and yb with the pd_in and en_in gates of one shifter.
+
+## Trim DAC layout
+
+The first trim DAC layout failed lvs with the sink mirror's gate shorted to its output, which came from a GDS left over from an earlier version of the script, and a fresh drawing matched. drc then found contacts too near the gate (Cnt.f, Gat.d), an n-well without a tie within reach at the top of the cell (LU.a, fixed with a tie along the top), a Via1 enclosure (V1.b) and two Activ widths and spacings (Act.a, Act.b). The cell's step testbench lost its operating points at the sinking codes, where the mirror carries no current at code 0, and it sets the same 1 TOhm node shunt as the channel.
+
 ## A1 is no two-pole amplifier
 
 The first model took A1 as two poles, with the second placed from A1's phase at unity gain. At tt that phase is -86.7 degrees, less lag than one pole gives, because the nulling resistor puts a zero below the second pole, so no second pole fits. A1 is now a first pole, a second pole and a zero, and the last two are fitted to the measured transfer from 0.1 to 12 times the unity-gain frequency. The fit is made on gm12 (1 + A1) as the drain current that in and ins move together, not on A1 alone, because M12's own transfer from in is not flat above 1 MHz. The bandwidth error fell from 9.3% to 4.4% at tt. Over the corners it is 2.9 to 7.5% (model bench, extracted core), so ff, 85 C and ss, -20 C lie above the 5% aimed at. What is left comes mostly from taking the load as one pole.
@@ -122,7 +174,17 @@ Magic puts the body of the 116 um rppd nulling resistor on a net of its own with
 
 ## Pulse overshoot above its design target
 
-With 2 pF the pulse response to a 1 uA step overshoots by 10% at ss, -20 C and up to 20% at ff, 85 C (pulse bench, extracted core), against a design target of 15%. The overshoot comes from the zero that the boost puts at A1's unity-gain frequency, not from the loop's phase margin, which stays above 65 degrees. Lowering A1's unity-gain frequency against gm12/Cin would damp it, at a cost in bandwidth and in input resistance at high frequency. It was not tried, so the row is printed as a stretch row and the settling row (1% within 1 us, 0.30 us at worst) holds the pulse response.
+With 2 pF the pulse response to a 1 uA step overshoots by 10% at ss, -20 C and up to 20% at ff, 85 C (pulse bench, extracted cells), against a design target of 15%. The overshoot comes from the zero that the input's current division puts at A1's unity-gain frequency, not from the loop's phase margin, which stays above 65 degrees. `make a1-sweep` sweeps that frequency in the Python model fitted at tt in the clean-clone CI run, with A1's DC gain, second pole and zero kept:
+
+| A1 unity gain (MHz) | Overshoot (%) | Settling to 1% (us) | Bandwidth (MHz) |
+|---|---|---|---|
+| 0.30 | 2.9 | 0.73 | 6.63 |
+| 0.68 | 5.5 | 0.53 | 7.14 |
+| 1.10 | 7.4 | 0.42 | 7.66 |
+| 2.61 (design) | 11.6 | 0.26 | 9.15 |
+| 4.00 | 13.3 | 0.22 | 10.10 |
+
+A slower A1 lowers the overshoot, but the zero then lies close to the closed-loop pole, and the rest of the step comes as a slow tail, so the settling time grows nearly threefold and the bandwidth falls by a quarter. The model's overshoot is about 4 points below the pulse bench's at tt (11.6% against 15.6%). It takes each follower node as a single pole, so its figures give the trend and not the transistors' values. A1 is kept as it is, the row stays printed as an unmet stretch row, and the narrow codes of the bandwidth select are the way to a few percent of overshoot.
 
 ## Sequencer idle current
 
@@ -130,4 +192,16 @@ The flow's power report gives the routed sequencer a leakage of 85 nW with the s
 
 ## CI time
 
-The whole CI run with the core extracted (`bash .ci/run` in a clean clone) took 24 minutes and 154 core-minutes on 8 cores, against 15 minutes and 112 core-minutes before. The trim testbench takes most of it: each of its 324 runs now takes about 20 s, because every whole-chip operating point goes through gmin stepping, which takes 2 to 4 s with the larger unit count. A run of one sample with the KLU solver, or with the initial direct iteration skipped, was no faster. With the model, pulse and noise additions and the fourth planted fault, the whole CI run took 25 minutes and 173 core-minutes on 8 cores, which leaves 5 minutes against the 30-minute bound. The model bench takes about 45 s a corner and the pulse bench about 30 s. No run on 2 cores was timed.
+The last clean-clone CI run before this work took 24 minutes and 157 core-minutes on 8 cores, with about 118 core-minutes in the 324 runs of the trim testbench and the supply testbench running alone for the last 3 minutes. A profile of one trim run at ss, -20 C (16 s) showed three operating points in gmin stepping at about 4.4 s each, the first one and the first of each code's sign, while a point started from the node sets of a nearby solution converged in 0.2 s and reloading the deck took 0.85 s. The trim script now starts every operating point from node sets: of the same code, or of the latest code of the same sign, with the level shifters of the changed bits flipped, and for the first point and the first sinking code from start points committed in `benches/trim_start.txt` (`make trim-start`). Node sets only start a point, so the codes, samples, conditions and corners are unchanged, and four samples at ss, -20 C, 3.0 V gave the same trimmed offsets as before within 0.1 pA. Those four runs took 99 core-seconds with the old script and 36 with the new one on the same machine, and no trim run of the final CI went through gmin stepping.
+
+With the three new cell configurations and every leaf extracted, the clean-clone CI run (`bash .ci/run`) took 16 minutes 19 seconds and 95 core-minutes on 8 cores. `signoff/sutiva.toml` took 12.8 minutes for its rows and 2 minutes for its three planted faults. The installation, the build and the five cell configurations before it took 1.2 minutes, and trim_dac's configuration after it 15 seconds. The five slowest testbenches, in core-minutes, were:
+
+| Testbench | Runs | Core-minutes | Longest run (min) |
+|---|---|---|---|
+| trim | 324 | 35.9 | 0.2 |
+| wake | 5 | 11.9 | 2.5 |
+| loop | 5 | 10.7 | 2.5 |
+| supply | 2 | 6.0 | 3.1 |
+| model | 5 | 3.8 | 0.8 |
+
+In the run's file times, the testbenches start in the order of the rows that first name them, so the supply testbench, whose row is the project's last, still runs alone for about the last 3 minutes. No run on 2 cores was timed.
