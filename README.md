@@ -22,56 +22,61 @@ Every device is an sg13_hv MOS transistor on a 3.3 V supply, and the 1.2 V contr
 
 ## Results
 
-The figures below come from `signoff run signoff/sutiva.toml --release`, the same run that CI makes with `make test` (CI gave the same values), at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). It ended in SIGNOFF PASS, as did the three cell configurations. input_stage, follower_p and follower_n are simulated from their extracted layouts (capacitance only), and bias, level_shifter and trim_dac from their schematics with estimated wire loads. signoff's own table calls these rows "met on the schematic", because part of the circuit is still schematic. The model rows come from the Python model, fitted at each corner to runs of the same blocks. Each figure is the worst value over the corners where the row applies. `doc/datasheet.md` gives the least, typical and greatest values with their plots.
+The figures below come from the clean-clone CI run of 2026-12-25 (`bash .ci/run`, which runs `make test` and with it `signoff run signoff/sutiva.toml`), at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). It ended in SIGNOFF PASS, as did the six cell configurations. All six leaf cells are simulated from their extracted layouts (capacitance only). The top level is not drawn yet, so the wires between the blocks are estimated loads in `spice/sutiva.spice`. The model rows come from the Python model, fitted at each corner to runs of the same blocks. Each figure is the worst value over the corners where the row applies. `doc/datasheet.md` gives the least, typical and greatest values with their plots.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Transimpedance, 0 to 2 uA | 99.5 to 100.5 dBOhm | 100.01 dBOhm | tt | extracted core |
-| Current gain, 0 to 2 uA | 0.97 to 1.03 | 0.99999 | ss, 85 C | extracted core |
-| Input resistance at DC | 10 Ohm at most | 0.155 Ohm | ss, 85 C | extracted core |
-| -3 dB bandwidth with 2 pF | 1 MHz at least | 7.33 MHz | ss, 85 C | extracted core |
-| Phase margin of the boosted loop, 0 to 2 pF, M12 at 4.4 and 7.6 uA | 45 deg at least | 65.5 deg | ff, 85 C | extracted core |
-| Follower overshoot in the cascode currents | 15% at most | 6.3% | ff, -20 C | extracted core |
-| Input noise at 100 kHz with 2 pF | 10 pA/rtHz at most | 2.79 pA/rtHz | ff, 85 C | extracted core |
-| Offset after trim, 12 samples, -20 to 85 C, 3.0 to 3.6 V | 80 nA at most | 32.4 nA | ff, -20 C, 3.6 V, sample 10 | extracted core |
-| Untrimmed offset, sigma of 12 samples | 120 nA at most | 94.5 nA | ff, -20 C, 3.0 V | extracted core |
-| Wake-up to valid at 1 uA with 2 pF, codes +15, -15 and +1 | 5 us at most | 4.05 us | every corner | extracted core |
-| valid after out has settled | 0 us at least | 0.21 us | ff, 85 C | extracted core |
-| out above vload through wake-ups and power-downs, with light and dark | 100 mV at most | 80 mV | ff, 85 C | extracted core |
-| out below vload through wake-ups and power-downs, with light and dark | 400 mV at most | 291 mV | ss, -20 C | extracted core |
-| Lowest level of in through wake-ups and power-downs | 0.6 V at least | 0.87 V | ss, -20 C | extracted core |
-| Pulse settling to 1% after a 1 uA step with 2 pF | 1 us at most | 0.30 us | ss, 85 C | extracted core |
-| Pulse overshoot with 2 pF (stretch, a design target) | 15% at most | 20.3%, missed at tt and both ff corners | ff, 85 C | extracted core |
-| Active power | 200 uW at most | 117.5 uW | tt | extracted core |
-| Power-down current at 85 C (stretch) | 100 nA at most | 19.4 nA, and about 79 nA more in the sequencer | ff, 85 C | extracted core, and the flow's estimate |
-| Trim step, DNL and settling | 36 to 44 nA, 0.5 LSB, 1 us | 40.15 nA, 0.043 LSB, 0.25 us | ff, 85 C and ss, 85 C | schematic |
-| Model bandwidth against the transistors, 1 uA, 2 pF | 15% at most | 7.5% (2.9% at ss, 85 C) | ff, 85 C | model |
+| Transimpedance, 0 to 2 uA | 99.5 to 100.5 dBOhm | 100.01 dBOhm | tt | extracted leaves |
+| Current gain, 0 to 2 uA | 0.97 to 1.03 | 0.99999 | ss, 85 C | extracted leaves |
+| Input resistance at DC | 10 Ohm at most | 0.155 Ohm | ss, 85 C | extracted leaves |
+| -3 dB bandwidth with 2 pF | 1 MHz at least | 7.35 MHz | ss, 85 C | extracted leaves |
+| Phase margin of the boosted loop, 0 to 2 pF, M12 at 4.4 and 7.6 uA | 45 deg at least | 65.9 deg | ff, 85 C | extracted leaves |
+| Follower overshoot in the cascode currents | 15% at most | 6.3% | ff, -20 C | extracted leaves |
+| Input noise at 100 kHz with 2 pF | 10 pA/rtHz at most | 2.79 pA/rtHz | ff, 85 C | extracted leaves |
+| Offset after trim, 12 samples, -20 to 85 C, 3.0 to 3.6 V | 80 nA at most | 35.7 nA | ss with wcs passives, 85 C, 3.6 V, sample 1 | extracted leaves |
+| Untrimmed offset, sigma of 12 samples | 120 nA at most | 71.1 nA | ff with bcs passives, -20 C, 3.0 V | extracted leaves |
+| Wake-up to valid at 1 uA with 2 pF, codes +15, -15 and +1 | 5 us at most | 4.05 us | every corner | extracted leaves |
+| valid after out has settled | 0 us at least | 0.17 us | ff, 85 C | extracted leaves |
+| out above vload through wake-ups and power-downs, with light and dark | 100 mV at most | 64 mV | ff, -20 C | extracted leaves |
+| out below vload through wake-ups and power-downs, with light and dark | 400 mV at most | 336 mV | ss, -20 C | extracted leaves |
+| Lowest level of in through wake-ups and power-downs | 0.6 V at least | 0.87 V | ss, -20 C | extracted leaves |
+| Pulse settling to 1% after a 1 uA step with 2 pF | 1 us at most | 0.30 us | ss, 85 C | extracted leaves |
+| Pulse overshoot with 2 pF (stretch, a design target) | 15% at most | 20.1%, missed at tt and both ff corners | ff, 85 C | extracted leaves |
+| Active power | 200 uW at most | 117.5 uW | tt | extracted leaves |
+| Power-down current at 85 C (stretch) | 100 nA at most | 19.4 nA, and about 79 nA more in the sequencer | ff, 85 C | extracted leaves, and the flow's estimate |
+| Trim step, DNL and settling | 36 to 44 nA, 0.5 LSB, 1 us | 40.15 nA, 0.042 LSB, 0.23 us | ff, 85 C and ss, 85 C | extracted leaves |
+| vddl absent: every pd asserted and the trim at zero, from both latch starts | met | met | ss, -20 C and ff, 85 C | extracted leaves |
+| Model bandwidth against the transistors, 1 uA, 2 pF | 15% at most | 7.8% (3.1% at ss, 85 C) | ff, 85 C | model |
 | THD at 1 uA and 100 kHz (stretch) | 1% at most | 0.00002% | ss, 85 C | model |
 | Offset left by the trim procedure over the trim range | 30 nA at most | 20.5 nA | ff, -20 C | model |
 | Sequencer testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | logic |
 | Sequencer slack with a 5% derate (setup, hold) and route violations | 0 at least, 0 | 78.5 ns, 0.130 ns, 0 | OpenROAD flow | logic |
 
-The power-down row counts the vdd, vddl and iref pins in ngspice, where the d_cosim sequencer draws nothing. The flow bench adds an estimate of the sequencer's idle current from the leakage in OpenROAD's power report: 78.6 nA with the slow library (1.08 V, 125 C) and 40.3 nA with the fast one (1.32 V, -40 C). With the 19.4 nA above, the power-down account comes to about 98 nA against the stretch limit of 100 nA. The model's noise at 100 kHz with 2 pF agrees with the noise testbench within 1% at tt and ff, 85 C, and the noise testbench lists its five largest contributors at each corner. The offset at code 0 has a sigma of 87 nA over 50 samples at tt with the cells extracted (`make offset-spread`).
+The power-down row counts the vdd, vddl and iref pins in ngspice, where the d_cosim sequencer draws nothing. The flow bench adds an estimate of the sequencer's idle current from the leakage in OpenROAD's power report: 78.6 nA with the slow library (1.08 V, 125 C) and 40.3 nA with the fast one (1.32 V, -40 C). With the 19.4 nA above, the power-down account comes to about 98 nA against the stretch limit of 100 nA. The model's noise at 100 kHz with 2 pF agrees with the noise testbench within 1% at tt and ff, 85 C, and the noise testbench lists its five largest contributors at each corner. `make offset-spread` gives the sigma of the offset at code 0 over 50 samples at tt; it was not rerun with all six leaves extracted (87 nA with the first three extracted).
 
-Four planted faults are caught: A1 taking its output on the sense side (schematic and layout of input_stage, caught by `input_at_vref`), crossed select lines in the trim DAC (caught by the model's `model_trim_residual`), the sequencer synchronising the fall of enable (caught by `sequencer_bench`) and a unit of follower_n's sink left open in its layout (caught by lvs in `signoff/follower_n.toml`).
+Four planted faults are caught: A1 taking its output on the sense side (schematic and layout of input_stage, caught by `input_at_vref`), crossed select lines in the trim DAC (schematic and layout, caught by the model's `model_trim_residual`), the sequencer synchronising the fall of enable (caught by `sequencer_bench`) and a unit of follower_n's sink left open in its layout (caught by lvs in `signoff/follower_n.toml`).
 
-Each drawn cell also has a configuration of kind analog of its own (`signoff/CELL.toml`), with drc (the kit's KLayout deck), lvs (Magic and netgen), pex and one row on a testbench of that cell alone at tt, ss, -20 C and ff, 85 C.
+Each leaf cell also has a configuration of kind analog of its own (`signoff/CELL.toml`), with drc (the kit's KLayout deck), lvs (Magic and netgen), pex and one row on a testbench of that cell alone at tt, ss, -20 C and ff, 85 C. All six ended in SIGNOFF PASS in the same CI run.
 
 | Cell | Size | Row | Limit | Worst, extracted |
 |---|---|---|---|---|
-| input_stage | 117.6 x 27.3 um | phase margin of the boosted loop with 2 pF (`boost`) | 45 deg at least | 65.8 deg, ff, 85 C |
+| input_stage | 83.0 x 28.7 um | phase margin of the boosted loop with 2 pF (`boost`) | 45 deg at least | 66.2 deg, ff, 85 C |
 | follower_p | 44.4 x 20.4 um | overshoot of the cascode current (`follow_p`) | 15% at most | 6.1%, ff, 85 C |
-| follower_n | 32.4 x 34.8 um | overshoot of the output current (`follow_n`) | 15% at most | 1.0%, ff, 85 C |
+| follower_n | 32.4 x 34.8 um | overshoot of the output current (`follow_n`) | 15% at most | 0.8%, ff, 85 C |
+| bias | 132.8 x 32.1 um | latest gate line within 1% of final 1 us after pd_bias, with the channel's gate load (`bias_lines`) | 1 us at most | 0.95 us, ff, 85 C |
+| level_shifter | 18.1 x 12.5 um | delay from a to y at vddl 1.08 V, with the pd_in and en_in switch gates (`shift`) | 50 ns at most | 6.2 ns, ss, -20 C |
+| trim_dac | 55.1 x 34.1 um | every step over codes 1 to 15 of both signs (`dac_steps`) | 36 to 44 nA | 39.06 to 40.65 nA, ss, -20 C and ff, 85 C |
 
-![Layout of the three drawn cells](doc/plots/layout.png)
+![Layout of the six leaf cells](doc/plots/layout.png)
 
-The last whole CI run (`bash .ci/run` in a clean clone) passed in 25 minutes and 173 core-minutes on 8 cores, with the same figures as the release run above, which took 26 minutes and 184 core-minutes on its own. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason.
+The clean-clone CI run above took 16 minutes 19 seconds and 95 core-minutes on 8 cores. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason, and CI prints it first.
 
 ## Not built, and why
 
 - The specification's own script for LU.b and the wide-metal spacing rules is not written. signoff's drc check runs the kit's KLayout deck, which holds both rules, and the project writes no check that signoff makes.
 - The kit's KLayout LVS deck is not run. signoff's lvs check makes the match with Magic and netgen, for the same reason.
-- The pulse overshoot with 2 pF misses its design target of 15% at tt (15.8%) and at both ff corners (up to 20.3%). The row is a stretch row, and `doc/design_notes.md` gives the cause.
+- The pulse overshoot with 2 pF misses its design target of 15% at tt and at both ff corners. The row is a stretch row. The overshoot is the zero of the input's current division at A1's unity-gain frequency, and a slower A1 trades it for a slow tail and less bandwidth (`make a1-sweep`, figures in `doc/design_notes.md`), so A1 is kept.
+- The node shunt of 1 TOhm stays in `signoff/sutiva.toml`, because the vddl detector's stack needs a pull-down that no drawable device gives without changing the detector (`doc/design_notes.md`).
 
 ## Blocks
 
@@ -82,7 +87,7 @@ The supply currents are from the follow and dac testbenches at tt. The units tha
 | input_stage | M12 at 5 uA with its sink of five nbias units at in; A1 as a PMOS pair (M11 at ins, M10 at vref) with its mirror's diode under M11, an NMOS inverter at 3 uA, and a 0.8 pF MIM Miller capacitor with a 60 kOhm rppd nulling resistor | 5 uA in A1 |
 | follower_p | source of ten pbias units into d, PMOS cascode regulated by a 1 uA amplifier, 0.15 pF compensation | 11 uA |
 | follower_n | sink of ten nbias units at n, NMOS cascode regulated by a 1 uA amplifier, cascoded source of five pbias units; it runs from pd_in, and pd_out steers both output currents below their cascodes to out or to a rail | 6 uA |
-| bias | iref diode behind its power-down switch, nbias, pbias fed at 10 uA through a cascoded feed, pcas, and the vddl-present detector | 12 uA plus iref |
+| bias | iref diode behind its power-down switch, nbias with a start-up kick, pbias fed at 10 uA through a cascoded feed, pcas, and the vddl-present detector | 12 uA plus iref |
 | level_shifter | cross-coupled 1.2 V to 3.3 V shifter with set and clear inputs for the detector, one for each control pin | none static |
 | trim_dac | sign-magnitude DAC of 15 steps of 40 nA, a PMOS unit network that is always flowing and steered to in or to a dump, parked in the dump while powered down, with an NMOS mirror for the sinking sign | 0.6 uA |
 
@@ -96,9 +101,11 @@ You need the tools of the `chip` machine: ngspice 45 with the IHP SG13G2 kit in 
 |---|---|
 | `make` | builds the gm/ID tables, the sequencer's d_cosim model and runs the main testbenches at the typical corner, printing their table |
 | `make test` | runs the tests of the project's own measurement code, then `signoff run` on every configuration in `signoff/`, printing the open items first |
-| `make layout` | draws input_stage, follower_p and follower_n into `build/gds` (also part of `make`) |
+| `make layout` | draws the six leaf cells into `build/gds` (also part of `make`) |
 | `make datasheet` | draws the plots in `doc/plots` and fills the tables of `doc/datasheet.md` from a finished sign-off run (`build/signoff/sutiva`, or `SIGNOFF_RUN=folder`) |
 | `make offset-spread` | runs the trim testbench on 50 mismatch samples at tt, outside CI, and prints the sigma of the offset at code 0 |
+| `make a1-sweep` | sweeps the model's pulse overshoot, settling and bandwidth with 2 pF against A1's unity-gain frequency, from the model bench of a finished sign-off run |
+| `make trim-start` | solves the start points of the trim testbench's operating points (`benches/trim_start.txt`) in a trim run folder (`TRIM_RUN=folder`) |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in `signoff/pending` with its reason.
 
