@@ -17,19 +17,19 @@ def start_lines(points):
     lines = []
     for code in sorted(points):
         for node, volts in sorted(points[code].items()):
-            if "#" in node or "(" in node:
+            if trim.INNER_NODE.search(node):
                 continue
             lines.append(f"{code} {node} {volts:.9g}")
     return lines
 
 
-def run_name(run):
-    """A run folder named from its last 'build' component, as the project names its runs."""
-    parts = Path(run).resolve().parts
+def run_name(path):
+    """A run folder as the project names it, from its build folder on, wherever the clone lay."""
+    parts = Path(path).resolve().parts
     if "build" not in parts:
-        raise ValueError(f"{run}: not inside a build folder")
-    index = len(parts) - 1 - parts[::-1].index("build")
-    return "/".join(parts[index:])
+        raise ValueError(f"{path} lies in no build folder of a project")
+    start = len(parts) - 1 - parts[::-1].index("build")
+    return "/".join(parts[start:])
 
 
 def header_value(header, pattern, what):

@@ -26,6 +26,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import a1_sweep
 import pulse
 import settling
+from trim_start import run_name
 import sutiva_model
 
 SCRIPT = "doc/datasheet_plots.py"
@@ -79,15 +80,6 @@ def shown(path):
         return str(path.relative_to(ROOT))
     except ValueError:
         return str(path)
-
-
-def run_name(path):
-    """A run folder as the project names it, from its build folder on, wherever the clone lay."""
-    parts = Path(path).resolve().parts
-    if "build" not in parts:
-        raise ValueError(f"{path} lies in no build folder of a project")
-    start = len(parts) - 1 - parts[::-1].index("build")
-    return "/".join(parts[start:])
 
 
 def bench_runs(root, bench):
