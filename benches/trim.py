@@ -274,8 +274,9 @@ def main():
     temperature, supply = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     logic = float(os.environ["SIGNOFF_VDDL"])
     starts = read_start(START)
+    first_start = nodeset_lines(starts[0])
     deck = folder / "trim.sp"
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], control=nodeset_lines(starts[0])))
+    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], control=first_start))
     print(f"trim: sample {os.environ.get('SIGNOFF_SEED', '')} at {os.environ.get('SIGNOFF_CORNER', '')}, final {temperature:g} C {supply:g} V")
 
     shunt = re.search(r"rshunt=(\S+)", Path(os.environ["SIGNOFF_HEADER"]).read_text())
@@ -332,7 +333,7 @@ def main():
         return offset
 
     # measure code 0 at 27 C and 3.3 V
-    loaded["node sets"] = nodeset_lines(starts[0])
+    loaded["node sets"] = first_start
     untrimmed = measure(0)
 
     # show that reloading the deck with its node sets keeps the sample
