@@ -40,13 +40,12 @@ xnsource ncas pcas vdd vdd sg13_hv_pmos w=0.7u l=10u        ; copy of the pcas d
 xndiode1 ncas ncas ndiode vss sg13_hv_nmos w=2u l=8u        ; nbias unit
 xndiode2 ndiode ndiode vss vss sg13_hv_nmos w=2u l=8u       ; nbias unit
 
-* nbias start-up kick. The stop device is shorter than an nbias unit, so that
-* the kick ends before nbias overshoots at the fast corner. Its stop time
-* follows the kick node's capacitance, so that node is kept short in the layout.
-xkick_on kick_top pd vdd vdd sg13_hv_pmos w=1u l=0.5u
-xkick kick_top kick nbias vss sg13_hv_nmos w=0.3u l=3u
-xkick_arm kick en vdd vdd sg13_hv_pmos w=2u l=0.5u
-xkick_stop kick nbias vss vss sg13_hv_nmos w=2u l=7u
+* nbias start-up kick. Its stop time follows the kick node's capacitance, so
+* that node is kept short in the layout.
+xkick_on kick_top pd vdd vdd sg13_hv_pmos w=1u l=0.5u       ; short switch, drops little of the kick current
+xkick kick_top kick nbias vss sg13_hv_nmos w=0.3u l=3u      ; narrow and long, so its current into nbias stays small
+xkick_arm kick en vdd vdd sg13_hv_pmos w=2u l=0.5u          ; short, charges the kick gate within the power-down
+xkick_stop kick nbias vss vss sg13_hv_nmos w=2u l=7u        ; shorter than an nbias unit, ends the kick before nbias overshoots at ff
 
 * power-down pulls
 xn_off nbias pd vss vss sg13_hv_nmos w=2u l=0.5u            ; short and wide, so the lines fall fast at power-down
