@@ -109,17 +109,17 @@ Each met its row at both crossings.
 
 ## Slow gate lines after the release of pd_bias
 
-Loaded with the gate area of the leaves they feed (nbias 256 um2, pbias 600.6 um2, pcas 20 um2), the bias cell's lines took 1.43 to 1.63 us to come within 1% of final after pd_bias fell, against 1 us for the cell's row, and nbias was the slowest. nbias now has a start-up kick, a small NMOS that feeds it from vdd after the release until a stop device, gated by nbias itself, pulls the kick's gate down as the line arrives. The kick draws nothing once the line has settled (12.06 uA at tt with and without it) and nothing more in power-down. The extracted cell settles in 0.70, 0.69 and 0.95 us at tt, ss, -20 C and ff, 85 C (`signoff run signoff/bias.toml`), with pcas the last line at tt and ff, 85 C and pbias at ss, -20 C.
+Loaded with the gate area of the leaves they feed (nbias 256 um2, pbias 600.6 um2, pcas 20 um2), the bias cell's lines took 1.43 to 1.63 us to come within 1% of final after pd_bias fell, against 1 us for the cell's row, and nbias was the slowest. nbias now has a start-up kick, a small NMOS that feeds it from vdd after the release until a stop device, gated by nbias itself, pulls the kick's gate down as the line arrives. The kick draws nothing once the line has settled (12.06 uA at tt with and without it, schematic) and nothing more in power-down. The extracted cell settles in 0.70, 0.69 and 0.95 us at tt, ss, -20 C and ff, 85 C (`signoff run signoff/bias.toml`), with pcas the last line at tt and ff, 85 C and pbias at ss, -20 C.
 
 ## Kick overshoot from the kick node's wiring
 
-The first bias layout had a kick on pcas as well, and the kick nodes carried 20 and 15 fF of wiring. The kicks stopped late, nbias overshot by 8% and pcas by 10%, and the settling time at ff, 85 C grew from 0.44 to 1.10 us. The kick devices now sit beside each other (6.7 fF on the kick node), and the stop device is 2 um by 7 um instead of an nbias unit. The settling time does not fall steadily with that length (0.84, 0.76 and 0.88 us at worst for 6, 7 and 8 um), so its margin depends on the drawn wiring.
+The first bias layout had a kick on pcas as well, and the kick nodes carried 20 and 15 fF of wiring. The kicks stopped late, nbias overshot by 8% and pcas by 10%, and the settling time at ff, 85 C grew from 0.44 to 1.10 us. The kick devices now sit beside each other (6.7 fF on the kick node), and the stop device is 2 um by 7 um instead of an nbias unit. The settling time of that layout, with both kicks, did not fall steadily with that length (0.84, 0.76 and 0.88 us at worst for 6, 7 and 8 um, extracted), so its margin depends on the drawn wiring.
 
 ## Output excursion at power-down with the bias cell drawn
 
-With the first drawn bias cell, out rose 120.3 mV above vload at the dark power-down of ff, 85 C in the wake testbench (every leaf extracted), against 100 mV, and 101 mV at ff, -20 C. At that power-down every pd pin rises at once, and nbias fell and pcas rose more slowly than before (0.58 V and 2.08 V 5 ns after enable fell, against 0.50 V and 2.30 V with the old schematic) while pd_out steered the output currents. Runs with the bias schematic in an otherwise extracted channel showed where the time went: 72.1 mV without kicks, 91.2 mV with both kicks, 94.2 mV with both arming devices made weak (0.3 um by 4 um), 83.8 mV with the pcas kick alone and 80.3 mV with the nbias kick alone. Adding the extracted cell's capacitances one at a time to the schematic showed that 12 fF between the pd and en tracks, which run side by side and switch in opposite directions, alone raised it from 80.1 to 98.7 mV.
+With the first drawn bias cell, out rose 120.3 mV above vload at the dark power-down of ff, 85 C in the wake testbench of a clean-clone CI run (every leaf extracted), against 100 mV, and 101 mV at ff, -20 C. At that power-down every pd pin rises at once, and nbias fell and pcas rose more slowly than before (0.58 V and 2.08 V 5 ns after enable fell, against 0.50 V and 2.30 V with the old schematic) while pd_out steered the output currents. Runs of the wake testbench at ff, 85 C outside CI (`signoff sim` with scratch configurations), with the bias schematic in an otherwise extracted channel, showed where it came from: 72.1 mV without kicks, 91.2 mV with both kicks, 94.2 mV with both arming devices made weak (0.3 um by 4 um), 83.8 mV with the pcas kick alone and 80.3 mV with the nbias kick alone. Adding the extracted cell's capacitances one at a time to the schematic showed that 12 fF between the pd and en tracks, which run side by side and switch in opposite directions, alone raised it from 80.1 to 98.7 mV.
 
-Three changes brought it back. The pcas kick was taken out, since the lines meet their row without it (the nbias kick alone is needed, without it they took 1.75 us), which gave 113.0 mV. The pd and en tracks were moved 1.2 um apart, which cut their coupling to 3.9 fF and gave 105.5 mV. The power-down pulls of nbias, pbias and pcas were widened from 1 to 2 um, so the lines fall as fast as before, which gave 57.4 mV at ff, 85 C and 64.3 mV at ff, -20 C. The same change moves the excursion below vload at ss, -20 C from 229 to 336 mV, inside its 400 mV.
+Three changes brought it back. The pcas kick was taken out, since the lines meet their row without it (the nbias kick alone is needed, without it they took 1.75 us), which gave 113.0 mV. The pd and en tracks were moved 1.2 um apart, which cut their coupling to 3.9 fF and gave 105.5 mV. The power-down pulls of nbias, pbias and pcas were widened from 1 to 2 um, so the lines fall as fast as before, which gave 57.4 mV at ff, 85 C and 64.3 mV at ff, -20 C (every leaf extracted; 64.3 mV is the worst of the clean-clone CI run). The same change moves the excursion below vload at ss, -20 C from 229 to 336 mV, inside its 400 mV.
 
 ## Supply testbench with the bias cell drawn
 
