@@ -69,7 +69,7 @@ Each leaf cell also has a configuration of kind analog of its own (`signoff/CELL
 
 ![Layout of the six leaf cells](doc/plots/layout.png)
 
-The clean-clone CI run above took 16 minutes 19 seconds and 95 core-minutes on 8 cores. A second clean-clone run, after the layout scripts' shared track code moved into `layout/cells.py` with the drawn polygons unchanged, gave the same values in 16 minutes 38 seconds and 93 core-minutes. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason, and CI prints it first.
+The clean-clone CI run above took 16 minutes 19 seconds and 95 core-minutes on 8 cores. A second clean-clone run, after the layout scripts' shared track code moved into `layout/cells.py` with the drawn polygons unchanged, gave the same values in 16 minutes 38 seconds and 93 core-minutes. A third, after the last change to the code (a shared run-name helper, comments on the kick devices), gave them again in 15 minutes 29 seconds and 86 core-minutes. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason, and CI prints it first.
 
 ## Not built, and why
 

@@ -194,7 +194,7 @@ The flow's power report gives the routed sequencer a leakage of 85 nW with the s
 
 The last clean-clone CI run before this work took 24 minutes and 157 core-minutes on 8 cores, with about 118 core-minutes in the 324 runs of the trim testbench and the supply testbench running alone for the last 3 minutes. A profile of one trim run at ss, -20 C (16 s) showed three operating points in gmin stepping at about 4.4 s each, the first one and the first of each code's sign, while a point started from the node sets of a nearby solution converged in 0.2 s and reloading the deck took 0.85 s. The trim script now starts every operating point from node sets: of the same code, or of the latest code of the same sign, with the level shifters of the changed bits flipped, and for the first point and the first sinking code from start points committed in `benches/trim_start.txt` (`make trim-start`). Node sets only start a point, so the codes, samples, conditions and corners are unchanged, and four samples at ss, -20 C, 3.0 V gave the same trimmed offsets as before within 0.1 pA. Those four runs took 99 core-seconds with the old script and 36 with the new one on the same machine, and no trim run of the final CI went through gmin stepping.
 
-With the three new cell configurations and every leaf extracted, the clean-clone CI run (`bash .ci/run`) took 16 minutes 19 seconds and 95 core-minutes on 8 cores, and a second run of the final commit 16 minutes 38 seconds and 93 core-minutes. In the first, `signoff/sutiva.toml` took 12.8 minutes for its rows and 2 minutes for its three planted faults. The installation, the build and the five cell configurations before it took 1.2 minutes, and trim_dac's configuration after it 15 seconds. The five slowest testbenches, in core-minutes, were:
+With the three new cell configurations and every leaf extracted, the clean-clone CI run (`bash .ci/run`) took 16 minutes 19 seconds and 95 core-minutes on 8 cores, a second run 16 minutes 38 seconds and 93 core-minutes, and a third after the last code change 15 minutes 29 seconds and 86 core-minutes, all with the same figures. In the first, `signoff/sutiva.toml` took 12.8 minutes for its rows and 2 minutes for its three planted faults. The installation, the build and the five cell configurations before it took 1.2 minutes, and trim_dac's configuration after it 15 seconds. The five slowest testbenches, in core-minutes, were:
 
 | Testbench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
