@@ -1,19 +1,17 @@
 # Drawing helpers for the SG13G2 analog cells
 
+import atexit
 import collections
 import math
 import os
 import re
+import shutil
 import sys
 import tempfile
 
 import gdstk
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
@@ -51,6 +49,21 @@ _library = None
 _devices = {}
 
 
+def _kit():
+    """Import the kit's PCell library with a temp folder of this process's own.
+
+    On import the library writes each device module to a fixed name in the temp folder and
+    deletes it again, so two drawing processes sharing one folder delete each other's files.
+    """
+    global pya, sg13g2_pycell_lib
+    private = tempfile.mkdtemp(prefix="sutiva_layout_")
+    atexit.register(shutil.rmtree, private, True)
+    tempfile.tempdir = private
+    sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+    import pya
+    import sg13g2_pycell_lib
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
@@ -73,6 +86,7 @@ def device(name, **params):
     key = name + "".join(f"_{word}{value}" for word, value in params.items())
     if key not in _devices:
         if _library is None:
+            _kit()
             _library = sg13g2_pycell_lib.PyCellLib()
         layout = pya.Layout()
         layout.create_cell(name, "SG13_dev", params)
