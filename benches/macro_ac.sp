@@ -1,0 +1,30 @@
+Sutiva macro transimpedance against frequency with 2 pF
+
+.include ../spice/sutiva.spice
+.include test_board.inc
+.include power_pins.inc
+.include trim_pins.inc
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param pdac=1 cpd=2p
+
+* the drawn macro, extracted whole
+xdut vdd 0 vddl pdn ins vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0 sutiva
+
+* Start each operating point in gmin stepping, as the channel's ac testbench does.
+.option noopiter
+
+.control
+* bandwidth at no, half and full photocurrent
+foreach current 0 1u 2u
+  alter ipd dc = $current
+  ac dec 40 1k 100meg
+  meas ac flat find vdb(out) at=1k
+  let edge = flat - 3
+  meas ac corner when vdb(out)=edge fall=1
+  let bandwidth = corner / 1e6
+  echo "bw_mhz = $&bandwidth"
+end
+.endc
+.end
