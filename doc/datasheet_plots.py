@@ -288,6 +288,26 @@ def plot_layout(root, plots):
     print(f"datasheet: wrote {shown(out)}")
 
 
+def plot_macro(root, plots):
+    """The whole macro as its own sign-off run extracted it, beside the channel's run."""
+    drawing = layout_drawing()
+    cells = Path(root).parent / "sutiva_macro" / "cells"
+    path = cells / "sutiva" / "flat.gds"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no layout of the macro beside the sign-off run")
+    figure, axis = plt.subplots(figsize=(SIZE[0] * 1.6, SIZE[1] * 1.25))
+    drawing.draw_cell(axis, path, "sutiva", fontsize=7)
+    drawing.draw_legend(figure, fontsize=5)
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
+    figure.legends[-1].set_bbox_to_anchor((0.5, 0.03))
+    figure.text(0.01, 0.01, f"{SCRIPT} with layout/plot.py from {run_name(cells)}, made by signoff run signoff/sutiva_macro.toml",
+                fontsize=5, color="0.4")
+    out = Path(plots) / "macro.png"
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+    print(f"datasheet: wrote {shown(out)}")
+
+
 def read_model(root, corner="tt"):
     """(channel, parameters) that the model bench fitted at one corner."""
     path = run_file(root, "model", corner, "model_params.json")
@@ -469,6 +489,7 @@ PLOTS = (
     ("offset", plot_offset),
     ("noise", plot_noise),
     ("layout", plot_layout),
+    ("macro", plot_macro),
     ("transimpedance", plot_transimpedance),
     ("a1_sweep", plot_a1_sweep),
 )

@@ -197,9 +197,9 @@ def test_main_names_every_missing_run(tmp_path, capsys):
     assert datasheet.main([str(run), "--plots", str(tmp_path / "plots"), "--datasheet", str(tmp_path / "sheet.md")]) == 1
     errors = capsys.readouterr().err
     assert (tmp_path / "plots/pulse.png").is_file()
-    for missing in ("wake", "trim", "noise", "input_stage", "model"):
+    for missing in ("wake", "trim", "noise", "input_stage", "sutiva_macro", "model"):
         assert missing in errors
-    assert "7 parts missing" in errors
+    assert "8 parts missing" in errors
 
 
 def test_main_without_a_run_fails(tmp_path, capsys):
@@ -265,3 +265,17 @@ def test_run_name_starts_at_the_build_folder():
     assert datasheet.run_name("/tmp/build/clone/build/signoff/sutiva/cells") == "build/signoff/sutiva/cells"
     with pytest.raises(ValueError, match="no build folder"):
         datasheet.run_name("/tmp/clone/runs/sutiva")
+
+
+def test_macro_plot_reads_the_macro_run_beside(tmp_path):
+    print("checking the macro plot on a macro run beside the channel's")
+    run = run_folder(tmp_path)
+    write_cell(run.parent / "sutiva_macro", "sutiva", 240)
+    datasheet.plot_macro(run, tmp_path)
+    assert matplotlib.image.imread(tmp_path / "macro.png").shape[:2] == (375, 800)
+
+
+def test_macro_plot_without_macro_run_fails(tmp_path):
+    run = run_folder(tmp_path)
+    with pytest.raises(FileNotFoundError, match="sutiva_macro"):
+        datasheet.plot_macro(run, tmp_path)
