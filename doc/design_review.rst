@@ -418,3 +418,62 @@ built with them.
        operating point from the node sets of a nearby solution.
      - The timed clean-clone CI run, recorded in the design notes with
        the five slowest testbenches.
+
+Review of the drawn leaves
+--------------------------
+
+Once all six leaves were drawn, the landed channel was reviewed by reading
+its netlists, layout plots, wake waveforms, configurations and open items,
+with a clean-clone run of ``.ci/run`` and testbench runs at corners that CI
+does not run. It changed no part of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - serious
+     - A clean-clone ``.ci/run`` failed. The copy of the planted fault
+       a1_sense_side_output could not draw input_stage (FileNotFoundError
+       for ``via_stack_code_pre.py`` in the temp folder), because the kit's
+       PCell library writes and deletes fixed names in the shared temp
+       folder on import while the copy of trim_dac_crossed_select drew at
+       the same time.
+     - ``layout/cells.py`` imports the kit's library on first use, with a
+       temp folder of the drawing process's own, removed at exit.
+     - ``tests/test_parallel_draw.py`` draws three cells in parallel
+       processes and fails unless each GDS is written. The faults check in
+       CI, which builds five planted faults at once.
+   * - N2
+     - moderate
+     - The node shunt can't leave ``signoff/sutiva.toml``, because the vddl
+       detector needs at least 0.1 pA/V at its tap or sense, so a channel
+       configuration without the shunt has no whole-chip operating point.
+     - The hold node's droop is taken on ambient_loop alone, in its own
+       configuration of kind analog without the shunt, at ff_hot.
+       Whole-chip hold-state figures state the shunt's share.
+     - ``alc_droop`` on the ambient loop's own configuration, built with
+       the ambient loop.
+   * - N3
+     - moderate
+     - The bias lines settled in 0.95 us at ff, 85 C against 1 us, and the
+       bias cell's testbench loaded them with gate area only, while the
+       macro adds its top-level wires.
+     - The testbench adds each line's top-level wire capacitance from the
+       macro's extraction (``spice/wire_loads.spice``).
+     - ``bias_line_settling`` in ``signoff/bias.toml`` at tt, ss_cold and
+       ff_hot.
+   * - N4
+     - moderate
+     - The trim testbench's committed start points go stale when the top
+       level changes, and every run then falls back to gmin stepping
+       (about 4 s a point) with nothing printed.
+     - The testbench prints the count of points that fell back
+       (``gmin_points``), and ``make trim-start`` is rerun after the wire
+       loads change.
+     - The count in the final clean-clone CI run, in the design notes.
