@@ -1,39 +1,6 @@
-* Sutiva test board
+* Sutiva test board with the channel and its wire loads
 
 .include ../spice/sutiva.spice
+.include test_board.inc
 
-.param vdd=3.3 vddl=1.2
-.param iin=0 cpd=2p pdac=0 vac=0 iac=0
-
-* supplies
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
-vbench bench 0 {vdd}
-
-* references through their source resistance
-vref_source vref_source 0 1.0
-rref vref_source vref 50
-vload_source vload_source 0 1.6
-rload_source vload_source vload 50
-
-* iref from a kit PMOS mirror of a 1 uA bench current
-iref_bench mirror 0 1u
-xref_diode mirror mirror bench bench sg13_hv_pmos w=2u l=4u
-xref_out iref_feed mirror bench bench sg13_hv_pmos w=2u l=4u
-viref_meter iref_feed iref 0
-
-* photodiode, its far end at vref
-ipd pdn vref dc {iin} ac {pdac}
-cpd pdn vref {cpd}
-rshunt pdn vref 100meg
-
-* sense probe, at rest but in the loop testbench
-vprobe ins pdn dc 0 ac {vac}
-iprobe 0 pdn dc 0 ac {iac}
-
-* load, metered at out
-vmeter out load 0
-xrload load vload 0 rhigh w=0.5u l=30.8u
-xcload load vload cap_cmim w=8.15u l=8.15u
-
-xdut vdd 0 vddl pdn ins vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0 sutiva
+xdut vdd 0 vddl pdn ins vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0 sutiva_wired

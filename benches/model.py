@@ -99,16 +99,19 @@ def figures(log, names):
     return found
 
 
-def wire_loads():
-    """Estimated wire loads between blocks, by net, from the top cell."""
+def wire_loads(path=ROOT / "spice/wire_loads.spice"):
+    """Wire loads between blocks, by net, from the parameters that the top cell's loads take."""
     loads = {}
-    for line in (ROOT / "spice/sutiva.spice").read_text().split("\n"):
-        match = re.match(r"\s*xw_\w+\s+(\w+)\s+\w+\s+cparasitic\s+c=([\d.]+)f", line, re.I)
-        if match:
-            loads[match[1]] = float(match[2]) * 1e-15
+    for line in Path(path).read_text().split("\n"):
+        if not re.match(r"\s*\.param\s+wire_", line, re.I):
+            continue
+        match = re.match(r"\s*\.param\s+wire_(\w+)\s*=\s*(\d+(?:\.\d*)?)f\s*$", line, re.I)
+        if not match:
+            raise ValueError(f"{path}: expected '.param wire_NET=VALUEf', read '{line}'")
+        loads[match[1]] = float(match[2]) * 1e-15
     for net in ("in", "ins", "d", "n", "out"):
         if net not in loads:
-            raise ValueError(f"the top cell has no wire load on {net}")
+            raise ValueError(f"{path} gives no wire load on {net}")
     return loads
 
 

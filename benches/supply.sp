@@ -58,22 +58,22 @@ rtrim2 trim_drive trim2 1k
 rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
-xdut vdd 0 vddl pdn pdn vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0 sutiva
+xdut vdd 0 vddl pdn pdn vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0 sutiva_wired
 
 * start every shifter latch with y low (start=0) or high (start=1)
-.ic v(xdut.xls_bias.lat)={start*vdd} v(xdut.xls_bias.latb)={(1-start)*vdd}
-.ic v(xdut.xls_in.lat)={start*vdd} v(xdut.xls_in.latb)={(1-start)*vdd}
-.ic v(xdut.xls_out.lat)={start*vdd} v(xdut.xls_out.latb)={(1-start)*vdd}
-.ic v(xdut.xls_t4.lat)={start*vdd} v(xdut.xls_t4.latb)={(1-start)*vdd}
-.ic v(xdut.xls_t3.lat)={start*vdd} v(xdut.xls_t3.latb)={(1-start)*vdd}
-.ic v(xdut.xls_t2.lat)={start*vdd} v(xdut.xls_t2.latb)={(1-start)*vdd}
-.ic v(xdut.xls_t1.lat)={start*vdd} v(xdut.xls_t1.latb)={(1-start)*vdd}
-.ic v(xdut.xls_t0.lat)={start*vdd} v(xdut.xls_t0.latb)={(1-start)*vdd}
+.ic v(xdut.xchannel.xls_bias.lat)={start*vdd} v(xdut.xchannel.xls_bias.latb)={(1-start)*vdd}
+.ic v(xdut.xchannel.xls_in.lat)={start*vdd} v(xdut.xchannel.xls_in.latb)={(1-start)*vdd}
+.ic v(xdut.xchannel.xls_out.lat)={start*vdd} v(xdut.xchannel.xls_out.latb)={(1-start)*vdd}
+.ic v(xdut.xchannel.xls_t4.lat)={start*vdd} v(xdut.xchannel.xls_t4.latb)={(1-start)*vdd}
+.ic v(xdut.xchannel.xls_t3.lat)={start*vdd} v(xdut.xchannel.xls_t3.latb)={(1-start)*vdd}
+.ic v(xdut.xchannel.xls_t2.lat)={start*vdd} v(xdut.xchannel.xls_t2.latb)={(1-start)*vdd}
+.ic v(xdut.xchannel.xls_t1.lat)={start*vdd} v(xdut.xchannel.xls_t1.latb)={(1-start)*vdd}
+.ic v(xdut.xchannel.xls_t0.lat)={start*vdd} v(xdut.xchannel.xls_t0.latb)={(1-start)*vdd}
 
 .control
 save v(vddl) v(vdd) v(out) v(xdut.force) i(vdd)
-save v(xdut.pd_bias_h) v(xdut.pd_in_h) v(xdut.pd_out_h)
-save v(xdut.sign_h) v(xdut.mag3_h) v(xdut.mag2_h) v(xdut.mag1_h) v(xdut.mag0_h)
+save v(xdut.xchannel.pd_bias_h) v(xdut.xchannel.pd_in_h) v(xdut.xchannel.pd_out_h)
+save v(xdut.xchannel.sign_h) v(xdut.xchannel.mag3_h) v(xdut.xchannel.mag2_h) v(xdut.xchannel.mag1_h) v(xdut.xchannel.mag0_h)
 
 * run both latch starts with vdd up, then a vdd ramp from zero
 set forced = 1
@@ -106,9 +106,9 @@ foreach case 0 1 2
   let low = 0.2 * v(vdd)
   let absent_vddl = (v(vddl) lt 0.8) and (time gt 3u)
   let waiting = (time gt dropped) and (time lt dropped + 5u)
-  let pd_off = (v(xdut.pd_bias_h) lt high) or (v(xdut.pd_in_h) lt high) or (v(xdut.pd_out_h) lt high)
-  let trim_on = (v(xdut.sign_h) gt low) or (v(xdut.mag3_h) gt low) or (v(xdut.mag2_h) gt low)
-  let trim_on = trim_on or (v(xdut.mag1_h) gt low) or (v(xdut.mag0_h) gt low)
+  let pd_off = (v(xdut.xchannel.pd_bias_h) lt high) or (v(xdut.xchannel.pd_in_h) lt high) or (v(xdut.xchannel.pd_out_h) lt high)
+  let trim_on = (v(xdut.xchannel.sign_h) gt low) or (v(xdut.xchannel.mag3_h) gt low) or (v(xdut.xchannel.mag2_h) gt low)
+  let trim_on = trim_on or (v(xdut.xchannel.mag1_h) gt low) or (v(xdut.xchannel.mag0_h) gt low)
   let wrong = absent_vddl and (not waiting) and (pd_off or trim_on)
   if vecmax(wrong) > 0
     set forced = 0

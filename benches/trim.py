@@ -24,6 +24,8 @@ BENCH_SUPPLY = "vbench bench 0 {vdd}"
 INNER_NODE = re.compile(r"[#(]")
 # node pairs of a level shifter's latch that trade places when its input flips
 SHIFTER_PAIRS = (("lat", "latb"), ("a_mid", "ab_mid"))
+INCLUDE = re.compile(r"""\s*\.include\s+['"]?([^'"\s]+)""", re.I)
+SUBCIRCUIT = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
 START = ROOT / "benches/trim_start.txt"
 START_CODES = (0, 8)
 
@@ -87,7 +89,7 @@ def nodeset_lines(voltages):
 def pin_nodes(pin):
     """The bench pin, the level shifter and the shifter's output pair of a trim pin."""
     index = "4" if pin == "sign" else pin[3:]
-    return f"trim{index}", f"xdut.xls_t{index}", (f"xdut.{pin}_h", f"xdut.{pin}_hb")
+    return f"trim{index}", f"xdut.xchannel.xls_t{index}", (f"xdut.xchannel.{pin}_h", f"xdut.xchannel.{pin}_hb")
 
 
 def flipped(voltages, old_code, new_code, logic):
@@ -246,11 +248,27 @@ class VectorInfo(ctypes.Structure):
                 ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p), ("v_length", ctypes.c_int)]
 
 
+def written_in(path, defined):
+    """A file with its includes written in, less those of cells that the netlist defines."""
+    lines = []
+    for line in Path(path).read_text().split("\n"):
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        other = Path(path).parent / match[1]
+        if not other.is_file():
+            raise FileNotFoundError(f"{path}: '{line}' names no file")
+        subcircuits = {name.lower() for name in SUBCIRCUIT.findall(other.read_text())}
+        if not subcircuits & defined:
+            lines.append(written_in(other, defined))
+    return "\n".join(lines)
+
+
 def deck_text(header, netlist, title="Sutiva offset trim", control=""):
     """The test board with the top cell written in, its leaves taken from the given netlist."""
-    top = "\n".join(line for line in (ROOT / "spice/sutiva.spice").read_text().split("\n") if not line.lower().startswith(".include"))
-    board = (ROOT / "benches/board.inc").read_text()
-    board = board.replace(".include ../spice/sutiva.spice", top)
+    defined = {name.lower() for name in SUBCIRCUIT.findall(Path(netlist).read_text())}
+    board = written_in(ROOT / "benches/board.inc", defined)
     board = re.sub(r"(?m)^\.param vdd=.*$", "", board)
     # Let the iref mirror's supply follow vdd through a sweep of the supply.
     if BENCH_SUPPLY not in board:

@@ -6,8 +6,11 @@
 .include follower_p.spice
 .include follower_n.spice
 .include trim_dac.spice
+.include wire_loads.spice
 
-.subckt sutiva vdd vss vddl in ins vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0
+* The nets between the blocks are brought out of the channel, because the macro's
+* schematic must hold no ideal element and the wire loads are ideal capacitors.
+.subckt sutiva_channel vdd vss vddl in ins vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0 d n nbias pbias pcas force
 
 * control pins to 3.3 V, forced while vddl is absent
 xls_bias vdd vss vddl pd_bias force vss pd_bias_h en_bias_h level_shifter
@@ -27,15 +30,23 @@ xinput vdd vss in ins vref d nbias pbias pd_in_h en_in_h input_stage
 xfollow_p vdd vss d n nbias pbias pd_in_h en_in_h follower_p
 xfollow_n vdd vss n out nbias pbias pcas pd_in_h pd_out_h en_out_h follower_n
 xtrim vdd vss in sign_h sign_hb mag3_h mag3_hb mag2_h mag2_hb mag1_h mag1_hb mag0_h mag0_hb nbias pbias pd_in_h en_in_h trim_dac
+.ends sutiva_channel
 
-* estimated wire loads between blocks
-xw_in in vss cparasitic c=20f
-xw_ins ins vss cparasitic c=15f
-xw_d d vss cparasitic c=10f
-xw_n n vss cparasitic c=10f
-xw_out out vss cparasitic c=20f
-xw_nbias nbias vss cparasitic c=30f
-xw_pbias pbias vdd cparasitic c=30f
-xw_pcas pcas vdd cparasitic c=15f
-xw_force force vss cparasitic c=20f
+* schematic of the drawn macro
+.subckt sutiva vdd vss vddl in ins vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0
+xchannel vdd vss vddl in ins vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0 d n nbias pbias pcas force sutiva_channel
 .ends sutiva
+
+* channel with the wire loads between blocks, as the testbenches simulate it
+.subckt sutiva_wired vdd vss vddl in ins vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0
+xchannel vdd vss vddl in ins vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0 d n nbias pbias pcas force sutiva_channel
+xw_in in vss cparasitic c={wire_in}
+xw_ins ins vss cparasitic c={wire_ins}
+xw_d d vss cparasitic c={wire_d}
+xw_n n vss cparasitic c={wire_n}
+xw_out out vss cparasitic c={wire_out}
+xw_nbias nbias vss cparasitic c={wire_nbias}
+xw_pbias pbias vdd cparasitic c={wire_pbias}
+xw_pcas pcas vdd cparasitic c={wire_pcas}
+xw_force force vss cparasitic c={wire_force}
+.ends sutiva_wired

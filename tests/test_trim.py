@@ -158,40 +158,41 @@ def test_signed_offset_keeps_its_sign():
 
 def shifter_solution():
     """Node voltages at code 0 for the sign shifter and bit 0, with unequal values in every pair."""
-    return {"xdut.xls_t4.lat": 0.01, "xdut.xls_t4.latb": 3.29, "xdut.xls_t4.a_mid": 2.58, "xdut.xls_t4.ab_mid": 0.02,
-            "xdut.xls_t4.ab": 1.08, "xdut.sign_h": 0.03, "xdut.sign_hb": 3.28, "trim4": 0.0, "trim4_drive": 0.0,
-            "xdut.xls_t0.lat": 0.04, "xdut.xls_t0.latb": 3.27, "xdut.mag0_h": 0.05, "xdut.mag0_hb": 3.26,
-            "trim0": 0.0, "out": 1.6}
+    return {"xdut.xchannel.xls_t4.lat": 0.01, "xdut.xchannel.xls_t4.latb": 3.29,
+            "xdut.xchannel.xls_t4.a_mid": 2.58, "xdut.xchannel.xls_t4.ab_mid": 0.02, "xdut.xchannel.xls_t4.ab": 1.08,
+            "xdut.xchannel.sign_h": 0.03, "xdut.xchannel.sign_hb": 3.28, "trim4": 0.0, "trim4_drive": 0.0,
+            "xdut.xchannel.xls_t0.lat": 0.04, "xdut.xchannel.xls_t0.latb": 3.27,
+            "xdut.xchannel.mag0_h": 0.05, "xdut.xchannel.mag0_hb": 3.26, "trim0": 0.0, "out": 1.6}
 
 
 def test_flip_swaps_only_the_bits_that_change():
     print("checking the node sets of code +1 made from a solution at code 0")
     before = shifter_solution()
     after = trim.flipped(before, 0, 1, 1.08)
-    assert (after["xdut.xls_t4.lat"], after["xdut.xls_t4.latb"]) == (3.29, 0.01)
-    assert (after["xdut.xls_t4.a_mid"], after["xdut.xls_t4.ab_mid"]) == (0.02, 2.58)
-    assert (after["xdut.sign_h"], after["xdut.sign_hb"]) == (3.28, 0.03)
-    assert (after["xdut.mag0_h"], after["xdut.mag0_hb"]) == (3.26, 0.05)
-    assert after["xdut.xls_t4.ab"] == 0.0
+    assert (after["xdut.xchannel.xls_t4.lat"], after["xdut.xchannel.xls_t4.latb"]) == (3.29, 0.01)
+    assert (after["xdut.xchannel.xls_t4.a_mid"], after["xdut.xchannel.xls_t4.ab_mid"]) == (0.02, 2.58)
+    assert (after["xdut.xchannel.sign_h"], after["xdut.xchannel.sign_hb"]) == (3.28, 0.03)
+    assert (after["xdut.xchannel.mag0_h"], after["xdut.xchannel.mag0_hb"]) == (3.26, 0.05)
+    assert after["xdut.xchannel.xls_t4.ab"] == 0.0
     assert after["trim4"] == after["trim4_drive"] == after["trim0"] == pytest.approx(1.08)
     assert after["out"] == 1.6
-    assert before["xdut.sign_h"] == 0.03
+    assert before["xdut.xchannel.sign_h"] == 0.03
 
 
 def test_flip_follows_the_sign_in_both_orders():
     print("checking that a sourcing code flips bit 0 and leaves the sign shifter alone, and the way back")
     before = shifter_solution()
     sourcing = trim.flipped(before, 0, -1, 1.08)
-    assert (sourcing["xdut.sign_h"], sourcing["xdut.mag0_h"]) == (0.03, 3.26)
+    assert (sourcing["xdut.xchannel.sign_h"], sourcing["xdut.xchannel.mag0_h"]) == (0.03, 3.26)
     assert trim.flipped(sourcing, -1, 0, 1.08) == before
     assert trim.flipped(before, 1, 1, 1.08) == before
 
 
 def test_flip_skips_a_pair_the_netlist_lacks_and_refuses_a_bad_code():
     print("checking a shifter whose latch nodes are not named, and a code out of range")
-    before = {"xdut.mag1_h": 0.0, "xdut.mag1_hb": 3.3, "xdut.xls_t1.lat": 0.1}
+    before = {"xdut.xchannel.mag1_h": 0.0, "xdut.xchannel.mag1_hb": 3.3, "xdut.xchannel.xls_t1.lat": 0.1}
     after = trim.flipped(before, 0, -2, 1.2)
-    assert after == {"xdut.mag1_h": 3.3, "xdut.mag1_hb": 0.0, "xdut.xls_t1.lat": 0.1}
+    assert after == {"xdut.xchannel.mag1_h": 3.3, "xdut.xchannel.mag1_hb": 0.0, "xdut.xchannel.xls_t1.lat": 0.1}
     with pytest.raises(ValueError):
         trim.flipped(before, 0, 16, 1.2)
 
@@ -224,3 +225,16 @@ def test_start_file_leaves_out_inner_nodes_and_names_its_run(tmp_path):
     assert trim_start.run_name(run) == "build/signoff/sutiva/spec/trim/tt_sample_1"
     with pytest.raises(ValueError):
         trim_start.run_name(tmp_path)
+
+
+
+def test_deck_holds_the_wired_top_and_the_whole_board():
+    print("checking the trim deck written from the test board, the top cell and a run's netlist")
+    netlist = CASES / "trim_cells.spice"
+    text = trim.deck_text("header.spice", netlist)
+    assert ".subckt sutiva_wired " in text and ".subckt sutiva_channel " in text
+    assert ".param wire_nbias=" in text
+    assert "ebench bench 0 vdd 0 1" in text and "vref_source vref_source 0 1.0" in text
+    assert [line.split()[-1] for line in text.split("\n") if line.startswith("xdut ")] == ["sutiva_wired"]
+    assert ".subckt bias " not in text
+    assert [line for line in text.split("\n") if line.startswith(".include")] == ['.include "header.spice"', f'.include "{netlist}"']
