@@ -6,6 +6,7 @@ Boosted loop of the input stage alone, with 2 pF
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../spice/bias.spice
+.include ../spice/wire_loads.spice
 
 * supplies and the bias cell, powered up
 vvdd vdd 0 {vdd}
@@ -39,9 +40,9 @@ rfollower d follower 40
 cfollower d 0 60f
 
 * wire loads as in the top cell
-xw_in pdn 0 cparasitic c=20f
-xw_ins ins 0 cparasitic c=15f
-xw_d d 0 cparasitic c=10f
+xw_in pdn 0 cparasitic c={wire_in}
+xw_ins ins 0 cparasitic c={wire_ins}
+xw_d d 0 cparasitic c={wire_d}
 
 .control
 set wr_singlescale

@@ -7,6 +7,7 @@ Regulated-cascode follower steps and impedances
 .include ../spice/bias.spice
 .include ../spice/follower_p.spice
 .include ../spice/follower_n.spice
+.include ../spice/wire_loads.spice
 .option method=gear reltol=1e-4
 
 * supplies, one ammeter a block
@@ -49,13 +50,13 @@ rload return level 50
 vload level 0 dc 1.6 ac 0
 
 * wire loads as in the top cell
-xw_d d 0 cparasitic c=10f
-xw_n n_n 0 cparasitic c=10f
-xw_out out 0 cparasitic c=20f
-xw_nbias nbias 0 cparasitic c=30f
-xw_pbias pbias vdd cparasitic c=30f
-xw_pcas pcas vdd cparasitic c=15f
-xw_force force 0 cparasitic c=20f
+xw_d d 0 cparasitic c={wire_d}
+xw_n n_n 0 cparasitic c={wire_n}
+xw_out out 0 cparasitic c={wire_out}
+xw_nbias nbias 0 cparasitic c={wire_nbias}
+xw_pbias pbias vdd cparasitic c={wire_pbias}
+xw_pcas pcas vdd cparasitic c={wire_pcas}
+xw_force force 0 cparasitic c={wire_force}
 
 .control
 set wr_singlescale

@@ -5,6 +5,7 @@ N-type follower alone, current steps
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../spice/bias.spice
+.include ../spice/wire_loads.spice
 .option method=gear reltol=1e-4
 
 * supplies and the bias cell, powered up
@@ -33,8 +34,8 @@ rload return level 50
 vload level 0 1.6
 
 * wire loads as in the top cell
-xw_n n 0 cparasitic c=10f
-xw_out out 0 cparasitic c=20f
+xw_n n 0 cparasitic c={wire_n}
+xw_out out 0 cparasitic c={wire_out}
 
 .control
 set wr_singlescale

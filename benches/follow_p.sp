@@ -5,6 +5,7 @@ P-type follower alone, current steps
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../spice/bias.spice
+.include ../spice/wire_loads.spice
 .option method=gear reltol=1e-4
 
 * supplies and the bias cell, powered up
@@ -33,8 +34,8 @@ cfollower n_load 0 40f
 vlevel level 0 0.74
 
 * wire loads as in the top cell
-xw_d d 0 cparasitic c=10f
-xw_n n 0 cparasitic c=10f
+xw_d d 0 cparasitic c={wire_d}
+xw_n n 0 cparasitic c={wire_n}
 
 .control
 set wr_singlescale
