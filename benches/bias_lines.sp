@@ -6,6 +6,7 @@ Bias cell alone, gate lines after the release of pd_bias
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../spice/bias.spice
+.include ../spice/wire_loads.spice
 .option method=gear reltol=1e-4
 
 * supplies
@@ -34,6 +35,11 @@ xdut vdd 0 vddl iref pd en nbias pbias pcas force bias
 xload_nbias 0 nbias 0 0 sg13_hv_nmos w=32u l=8u ng=4
 xload_pbias vdd pbias vdd vdd sg13_hv_pmos w=100.1u l=6u ng=11
 xload_pcas vdd pcas vdd vdd sg13_hv_pmos w=20u l=1u ng=4
+
+* top-level wires of the three lines, as in the top cell
+xw_nbias nbias 0 cparasitic c={wire_nbias}
+xw_pbias pbias vdd cparasitic c={wire_pbias}
+xw_pcas pcas vdd cparasitic c={wire_pcas}
 
 .control
 save v(nbias) v(pbias) v(pcas) v(vdd) v(pd)
