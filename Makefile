@@ -75,6 +75,16 @@ offset-spread: build
 a1-sweep: python-packages
 	$(PYTHON) model/a1_sweep.py $(SIGNOFF_RUN)/spec/model/tt/model_params.json
 
+# wire loads of the top cell, from the extracted macro less its extracted leaves
+# Give each extraction a log folder of its own, because the default one is the
+# sign-off run's folder and is emptied first.
+JOBS ?= 3
+.PHONY: wire-loads
+wire-loads: python-packages layout
+	signoff extract signoff/sutiva_macro.toml sutiva -j $(JOBS) --out build/wire_loads/macro
+	signoff extract signoff/sutiva.toml -j $(JOBS) --out build/wire_loads/leaves
+	$(PYTHON) layout/wire_loads.py
+
 # start points of the trim bench's operating points, solved in a trim run folder of a finished sign-off run
 TRIM_RUN ?= $(SIGNOFF_RUN)/spec/trim/tt_temp_27_vdd_3.3_sample_1
 .PHONY: trim-start
