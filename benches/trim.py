@@ -16,6 +16,7 @@ CHOICE_TEMP = 27.0
 CHOICE_VDD = 3.3
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|could not find", re.I)
 FALLBACK = re.compile(r"transient op", re.I)
+GMIN = re.compile(r"starting \w+ gmin stepping", re.I)
 # Shunts tried in turn when an operating point fails. The first is the one the run set;
 # a tenfold smaller one moves the output offset by well under 0.1 nA.
 SHUNTS = (None, 1e11)
@@ -136,6 +137,11 @@ def read_start(path):
     return points
 
 
+def used_gmin(lines):
+    """Whether ngspice's log lines show an operating point that went to gmin stepping."""
+    return any(GMIN.search(line) for line in lines)
+
+
 def magnitude_na(offset):
     """An offset as the figure prints it: its magnitude in nA, taken before any worst case is picked."""
     if not math.isfinite(offset):
@@ -170,6 +176,7 @@ class Ngspice:
 
     def __init__(self, log, library="libngspice.so.0"):
         self.log, self.lines, self.errors = open(log, "w"), [], []
+        self.gmin_points = 0
         self.spice = ctypes.CDLL(library)
         self._print = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)(self._on_print)
         self._status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)(lambda *_: 0)
@@ -215,9 +222,11 @@ class Ngspice:
                 return False
             return True
 
+        first = len(self.lines)
         try:
             analysis, shunt = solve(attempt, ways)
         finally:
+            self.gmin_points += used_gmin(self.lines[first:])
             self.errors.clear()
             self.command(f"option rshunt={usual:g}")
         if (analysis, shunt) != ways[0]:
@@ -358,6 +367,7 @@ def main():
     repeat = measure(0)
     if abs(repeat - untrimmed) > REPEAT_LIMIT:
         print(f"trim: code 0 gave {untrimmed * 1e9:.3f} nA and {repeat * 1e9:.3f} nA across a reload, so the sample was redrawn")
+        print(f"gmin_points = {spice.gmin_points}")
         return 1
 
     # choose the code at 27 C and 3.3 V
@@ -367,6 +377,7 @@ def main():
     final = measure(code, temperature, supply)
     print(f"trim_code = {code}")
     print(f"choice_points = {len(offsets) + 1}")
+    print(f"gmin_points = {spice.gmin_points}")
     print(f"offset_untrimmed_na = {magnitude_na(untrimmed):.4f}")
     print(f"offset_code0_na = {signed_na(untrimmed):.4f}")
     print(f"offset_na = {magnitude_na(final):.4f}")

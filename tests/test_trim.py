@@ -238,3 +238,50 @@ def test_deck_holds_the_wired_top_and_the_whole_board():
     assert [line.split()[-1] for line in text.split("\n") if line.startswith("xdut ")] == ["sutiva_wired"]
     assert ".subckt bias " not in text
     assert [line for line in text.split("\n") if line.startswith(".include")] == ['.include "header.spice"', f'.include "{netlist}"']
+
+
+class Replay(trim.Ngspice):
+    """The shared library replaced by log excerpts, one for each analysis."""
+
+    def __init__(self, excerpts):
+        self.lines, self.errors, self.gmin_points = [], [], 0
+        self.excerpts, self.spice = list(excerpts), self
+
+    def command(self, text):
+        pass
+
+    def ngSpice_Command(self, text):
+        self.lines += self.excerpts.pop(0)
+        return 0
+
+
+def log_excerpts(path):
+    """The excerpts of a log case, one after each comment line."""
+    excerpts = []
+    for line in path.read_text().split("\n"):
+        if line.startswith("*"):
+            excerpts.append([])
+        elif line:
+            excerpts[-1].append(line)
+    return excerpts[1:]
+
+
+def test_gmin_points_counted_once_each():
+    print("checking the count of operating points that went to gmin stepping")
+    excerpts = log_excerpts(CASES / "trim_gmin.log")
+    assert [trim.used_gmin(lines) for lines in excerpts] == [False, True, False]
+    spice = Replay(excerpts)
+    for _ in excerpts:
+        spice.operating_point(1e12, trim.ways_to(27.0))
+    assert spice.gmin_points == 1
+
+
+def test_gmin_point_with_a_second_way_counts_once():
+    print("checking a point whose first way ended in the transient fallback and whose second stepped gmin")
+    stepped = log_excerpts(CASES / "trim_gmin.log")[1]
+    fallback = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+                "Note: Starting source stepping", "Warning: source stepping failed",
+                "Note: Transient op started", "Note: Transient op finished successfully"]
+    spice = Replay([fallback, stepped])
+    spice.operating_point(1e12, trim.ways_to(27.0))
+    assert spice.gmin_points == 1
