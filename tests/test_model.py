@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -226,3 +227,14 @@ def test_step_refuses_improper_or_unstable_responses():
         model.step_response([1.0, 0.0], [1.0, 1.0], [0.0, 1.0])
     with pytest.raises(ValueError, match="poles at or right"):
         model.step_response([1.0], [1.0, -1.0], [0.0, 1.0])
+
+
+def test_wire_loads_read_from_their_parameters():
+    print("checking the wire loads that the model takes from the top cell's parameters")
+    cases = Path(__file__).resolve().parent / "cases"
+    loads = bench.wire_loads(cases / "wire_loads_known.spice")
+    assert loads == pytest.approx({"in": 20e-15, "ins": 15e-15, "d": 10.5e-15, "n": 10e-15, "out": 22.25e-15, "nbias": 30e-15})
+    with pytest.raises(ValueError, match="expected '.param wire_NET=VALUEf'"):
+        bench.wire_loads(cases / "wire_loads_garbled.spice")
+    with pytest.raises(ValueError, match="no wire load on out"):
+        bench.wire_loads(cases / "wire_loads_short.spice")
