@@ -16,6 +16,7 @@ CHOICE_TEMP = 27.0
 CHOICE_VDD = 3.3
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|could not find", re.I)
 FALLBACK = re.compile(r"transient op", re.I)
+GMIN = re.compile(r"starting \w+ gmin stepping", re.I)
 # Shunts tried in turn when an operating point fails. The first is the one the run set;
 # a tenfold smaller one moves the output offset by well under 0.1 nA.
 SHUNTS = (None, 1e11)
@@ -24,6 +25,8 @@ BENCH_SUPPLY = "vbench bench 0 {vdd}"
 INNER_NODE = re.compile(r"[#(]")
 # node pairs of a level shifter's latch that trade places when its input flips
 SHIFTER_PAIRS = (("lat", "latb"), ("a_mid", "ab_mid"))
+INCLUDE = re.compile(r"""\s*\.include\s+['"]?([^'"\s]+)""", re.I)
+SUBCIRCUIT = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
 START = ROOT / "benches/trim_start.txt"
 START_CODES = (0, 8)
 
@@ -87,7 +90,7 @@ def nodeset_lines(voltages):
 def pin_nodes(pin):
     """The bench pin, the level shifter and the shifter's output pair of a trim pin."""
     index = "4" if pin == "sign" else pin[3:]
-    return f"trim{index}", f"xdut.xls_t{index}", (f"xdut.{pin}_h", f"xdut.{pin}_hb")
+    return f"trim{index}", f"xdut.xchannel.xls_t{index}", (f"xdut.xchannel.{pin}_h", f"xdut.xchannel.{pin}_hb")
 
 
 def flipped(voltages, old_code, new_code, logic):
@@ -134,6 +137,11 @@ def read_start(path):
     return points
 
 
+def used_gmin(lines):
+    """Whether ngspice's log lines show an operating point that went to gmin stepping."""
+    return any(GMIN.search(line) for line in lines)
+
+
 def magnitude_na(offset):
     """An offset as the figure prints it: its magnitude in nA, taken before any worst case is picked."""
     if not math.isfinite(offset):
@@ -168,6 +176,7 @@ class Ngspice:
 
     def __init__(self, log, library="libngspice.so.0"):
         self.log, self.lines, self.errors = open(log, "w"), [], []
+        self.gmin_points = 0
         self.spice = ctypes.CDLL(library)
         self._print = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)(self._on_print)
         self._status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)(lambda *_: 0)
@@ -213,9 +222,11 @@ class Ngspice:
                 return False
             return True
 
+        first = len(self.lines)
         try:
             analysis, shunt = solve(attempt, ways)
         finally:
+            self.gmin_points += used_gmin(self.lines[first:])
             self.errors.clear()
             self.command(f"option rshunt={usual:g}")
         if (analysis, shunt) != ways[0]:
@@ -246,11 +257,27 @@ class VectorInfo(ctypes.Structure):
                 ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p), ("v_length", ctypes.c_int)]
 
 
+def written_in(path, defined):
+    """A file with its includes written in, less those of cells that the netlist defines."""
+    lines = []
+    for line in Path(path).read_text().split("\n"):
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        other = Path(path).parent / match[1]
+        if not other.is_file():
+            raise FileNotFoundError(f"{path}: '{line}' names no file")
+        subcircuits = {name.lower() for name in SUBCIRCUIT.findall(other.read_text())}
+        if not subcircuits & defined:
+            lines.append(written_in(other, defined))
+    return "\n".join(lines)
+
+
 def deck_text(header, netlist, title="Sutiva offset trim", control=""):
     """The test board with the top cell written in, its leaves taken from the given netlist."""
-    top = "\n".join(line for line in (ROOT / "spice/sutiva.spice").read_text().split("\n") if not line.lower().startswith(".include"))
-    board = (ROOT / "benches/board.inc").read_text()
-    board = board.replace(".include ../spice/sutiva.spice", top)
+    defined = {name.lower() for name in SUBCIRCUIT.findall(Path(netlist).read_text())}
+    board = written_in(ROOT / "benches/board.inc", defined)
     board = re.sub(r"(?m)^\.param vdd=.*$", "", board)
     # Let the iref mirror's supply follow vdd through a sweep of the supply.
     if BENCH_SUPPLY not in board:
@@ -340,6 +367,7 @@ def main():
     repeat = measure(0)
     if abs(repeat - untrimmed) > REPEAT_LIMIT:
         print(f"trim: code 0 gave {untrimmed * 1e9:.3f} nA and {repeat * 1e9:.3f} nA across a reload, so the sample was redrawn")
+        print(f"gmin_points = {spice.gmin_points}")
         return 1
 
     # choose the code at 27 C and 3.3 V
@@ -349,6 +377,7 @@ def main():
     final = measure(code, temperature, supply)
     print(f"trim_code = {code}")
     print(f"choice_points = {len(offsets) + 1}")
+    print(f"gmin_points = {spice.gmin_points}")
     print(f"offset_untrimmed_na = {magnitude_na(untrimmed):.4f}")
     print(f"offset_code0_na = {signed_na(untrimmed):.4f}")
     print(f"offset_na = {magnitude_na(final):.4f}")
