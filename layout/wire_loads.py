@@ -11,8 +11,6 @@ HEADER = "* Wire loads between the blocks, from the extracted macro less its ext
          "* Written by layout/wire_loads.py (make wire-loads); do not edit.\n"
 MACRO = "sutiva"
 CHANNEL = "sutiva_channel"
-# The macro's extraction names a net inside the channel instance with its prefix (xchannel_d for d).
-INNER_PREFIX = "xchannel_"
 
 
 class Failure(Exception):
@@ -118,19 +116,18 @@ def wire_loads(top, extracted):
     if not nets:
         raise Failure(f"{top}: no wire load of the form c={{wire_NET}}")
 
-    # macro's capacitance on each loaded net
-    pins = set(ports(top, MACRO))
+    # Take the macro's capacitance on each loaded net. Every loaded net is a net of
+    # the macro's own subcircuit, so the extraction gives it the schematic's name.
     macro_path = extracted / f"{MACRO}.spice"
     macro_caps = capacitors(macro_path)
-    names = {net: net if net in pins else INNER_PREFIX + net for net in nets}
     present = {node for first, second, _ in macro_caps for node in (first, second)}
-    if missing := [names[net] for net in nets if names[net] not in present]:
+    if missing := [net for net in nets if net not in present]:
         raise Failure(f"{macro_path}: no capacitance on {', '.join(missing)}")
-    macro = on_nets(macro_caps, names.values())
+    macro = on_nets(macro_caps, nets)
 
     # less the leaves' own
     leaves = leaf_share(top, extracted, nets)
-    loads = {net: macro[names[net]] - leaves[net] for net in nets}
+    loads = {net: macro[net] - leaves[net] for net in nets}
     if negative := [f"{net} ({loads[net] * 1e15:.3f} fF)" for net in nets if loads[net] < 0]:
         raise Failure(f"the leaves hold more capacitance than the macro on {', '.join(negative)}")
     return loads

@@ -1,10 +1,11 @@
-* Wire loads between the blocks, estimates until make wire-loads writes them from the macro's extraction
-.param wire_in=20f
-.param wire_ins=15f
-.param wire_d=10f
-.param wire_n=10f
-.param wire_out=20f
-.param wire_nbias=30f
-.param wire_pbias=30f
-.param wire_pcas=15f
-.param wire_force=20f
+* Wire loads between the blocks, from the extracted macro less its extracted leaves.
+* Written by layout/wire_loads.py (make wire-loads); do not edit.
+.param wire_in=18.824f
+.param wire_ins=12.605f
+.param wire_d=2.767f
+.param wire_n=5.763f
+.param wire_out=5.874f
+.param wire_nbias=27.534f
+.param wire_pbias=35.794f
+.param wire_pcas=10.590f
+.param wire_force=32.392f

@@ -41,7 +41,7 @@ def test_known_loads(tmp_path):
 
 
 @pytest.mark.parametrize("name, message", [("garbled_sutiva.spice", r"sutiva\.spice:\d+: expected a device"),
-                                           ("unprefixed_sutiva.spice", "no capacitance on xchannel_bias"),
+                                           ("prefixed_sutiva.spice", "no capacitance on mid, bias"),
                                            ("short_sutiva.spice", r"more capacitance than the macro on out \(-1\.000 fF\)")])
 def test_bad_macro_fails(tmp_path, name, message):
     print(f"checking that {name} stops the generator")
