@@ -20,6 +20,7 @@ SHOWN = [
     ("Metal1", (8, 0), "#1e88e5"),
     ("Metal2", (10, 0), "#8e24aa"),
     ("Metal3", (30, 0), "#fb8c00"),
+    ("Metal4", (50, 0), "#00897b"),
     ("MIM", (36, 0), "#6d4c41"),
 ]
 CELLS = ("input_stage", "trim_dac", "follower_p", "follower_n", "bias", "level_shifter")

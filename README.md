@@ -22,7 +22,7 @@ Every device is an sg13_hv MOS transistor on a 3.3 V supply, and the 1.2 V contr
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-25 (`bash .ci/run`, which runs `make test` and with it `signoff run signoff/sutiva.toml`), at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). It ended in SIGNOFF PASS, as did the six cell configurations. All six leaf cells are simulated from their extracted layouts (capacitance only). The top level is not drawn yet, so the wires between the blocks are estimated loads in `spice/sutiva.spice`. The model rows come from the Python model, fitted at each corner to runs of the same blocks. Each figure is the worst value over the corners where the row applies. `doc/datasheet.md` gives the least, typical and greatest values with their plots.
+The figures below come from the clean-clone CI run of 2026-12-25 (`bash .ci/run`, which runs `make test` and with it `signoff run signoff/sutiva.toml`), at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). It ended in SIGNOFF PASS, as did the six cell configurations. All six leaf cells are simulated from their extracted layouts (capacitance only), joined by the capacitance of the wires between the blocks that the extraction of the drawn macro gives (`spice/wire_loads.spice`). The model rows come from the Python model, fitted at each corner to runs of the same blocks. Each figure is the worst value over the corners where the row applies. `doc/datasheet.md` gives the least, typical and greatest values with their plots.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -52,9 +52,9 @@ The figures below come from the clean-clone CI run of 2026-12-25 (`bash .ci/run`
 | Sequencer testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | logic |
 | Sequencer slack with a 5% derate (setup, hold) and route violations | 0 at least, 0 | 78.5 ns, 0.130 ns, 0 | OpenROAD flow | logic |
 
-The power-down row counts the vdd, vddl and iref pins in ngspice, where the d_cosim sequencer draws nothing. The flow bench adds an estimate of the sequencer's idle current from the leakage in OpenROAD's power report: 78.6 nA with the slow library (1.08 V, 125 C) and 40.3 nA with the fast one (1.32 V, -40 C). With the 19.4 nA above, the power-down account comes to about 98 nA against the stretch limit of 100 nA. The model's noise at 100 kHz with 2 pF agrees with the noise testbench within 1% at tt and ff, 85 C, and the noise testbench lists its five largest contributors at each corner. `make offset-spread` gives the sigma of the offset at code 0 over 50 samples at tt; it was not rerun with all six leaves extracted (87 nA with the first three extracted).
+The power-down row counts the vdd, vddl and iref pins in ngspice, where the d_cosim sequencer draws nothing. The flow bench adds an estimate of the sequencer's idle current from the leakage in OpenROAD's power report: 78.6 nA with the slow library (1.08 V, 125 C) and 40.3 nA with the fast one (1.32 V, -40 C). With the 19.4 nA above, the power-down account comes to about 98 nA against the stretch limit of 100 nA. The model's noise at 100 kHz with 2 pF agrees with the noise testbench within 1% at tt and ff, 85 C, and the noise testbench lists its five largest contributors at each corner. `make offset-spread` gives the sigma of the offset at code 0 over 50 samples at tt: 71.5 nA with every leaf extracted and the macro's wire loads.
 
-Four planted faults are caught: A1 taking its output on the sense side (schematic and layout of input_stage, caught by `input_at_vref`), crossed select lines in the trim DAC (schematic and layout, caught by the model's `model_trim_residual`), the sequencer synchronising the fall of enable (caught by `sequencer_bench`) and a unit of follower_n's sink left open in its layout (caught by lvs in `signoff/follower_n.toml`).
+Five planted faults are caught: A1 taking its output on the sense side (schematic and layout of input_stage, caught by `input_at_vref`), crossed select lines in the trim DAC (schematic and layout, caught by the model's `model_trim_residual`), the sequencer synchronising the fall of enable (caught by `sequencer_bench`), a unit of follower_n's sink left open in its layout (caught by lvs in `signoff/follower_n.toml`) and follower_n's gate lines crossed in the macro (caught by lvs in `signoff/sutiva_macro.toml`).
 
 Each leaf cell also has a configuration of kind analog of its own (`signoff/CELL.toml`), with drc (the kit's KLayout deck), lvs (Magic and netgen), pex and one row on a testbench of that cell alone at tt, ss, -20 C and ff, 85 C. All six ended in SIGNOFF PASS in the same CI run.
 
@@ -68,6 +68,31 @@ Each leaf cell also has a configuration of kind analog of its own (`signoff/CELL
 | trim_dac | 55.1 x 34.1 um | every step over codes 1 to 15 of both signs (`dac_steps`) | 36 to 44 nA | 39.06 to 40.65 nA, ss, -20 C and ff, 85 C |
 
 ![Layout of the six leaf cells](doc/plots/layout.png)
+
+## Hard macro
+
+The channel is delivered as one GDS cell `sutiva` of 248.0 x 140.0 um with its LEF. `layout/sutiva.py` places the six leaf cells and eight level shifters as references and joins their pins with listed wires, Metal3 vertical and Metal4 horizontal, and `layout/sutiva_lef.tcl` writes the LEF with Magic (`lef write -hide`). The bias cell lies along the bottom, the signal path (input_stage, follower_p, follower_n) across the middle, the trim DAC above input_stage beside `in`, and the level shifters in a row of twelve slots along the top. `in` and `ins` run from the left edge to input_stage as a pair between two vss lines. The room above input_stage is kept for the ambient-light cancellation, the room right of follower_n beside `out` for the bandwidth banks, and four free slots of the shifter row for their control pins.
+
+| Pin | Edge | Position (um) | Metal |
+|---|---|---|---|
+| vss, vdd | bottom | x = 2.00, 4.50 (1.0 um wide) | Metal3 |
+| iref, ins, in, vref | left | y = 19.50, 35.80, 36.60, 38.20 | Metal4 |
+| out | right | y = 61.49 | Metal4 |
+| trim4 to trim0 | top | x = 51.09, 71.09, 91.09, 111.09, 131.09 | Metal3 |
+| vddl | top | x = 119.76 | Metal3 |
+| pd_bias, pd_in, pd_out | top | x = 151.09, 171.09, 191.09 | Metal3 |
+
+Positions are those of the pin's centre line from the macro's lower left corner, and signal pins are 0.3 um wide. The sequencer stays a digital macro of its own from the kit's OpenROAD flow, whose `pd_bias`, `pd_in` and `pd_out` outputs join the pins of the same names on the top edge.
+
+`signoff/sutiva_macro.toml` (kind analog) checks the whole macro with drc, lvs, pex and lef, and simulates the extracted macro in one row. In the clean-clone CI run it ended in SIGNOFF PASS.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| -3 dB bandwidth with 2 pF at 0, 1 and 2 uA (`macro_ac`) | 1 MHz at least | 8.65 MHz (9.21 MHz at tt, 8.74 MHz at ss, -20 C) | ff, 85 C | extracted macro |
+
+Its planted fault types the access points of follower_n's nbias and pbias pins the wrong way round in `layout/sutiva.py`, and lvs catches it. The capacitance of the wires between the blocks in the macro's extraction, less the leaves' own, is written by `layout/wire_loads.py` (`make wire-loads`) into `spice/wire_loads.spice`, which every row of `signoff/sutiva.toml` uses. The macro's schematic `sutiva` holds the channel `sutiva_channel` alone, because lvs takes no ideal element, and the testbenches simulate `sutiva_wired`, the channel with those wire loads.
+
+![Layout of the whole macro](doc/plots/macro.png)
 
 The clean-clone CI run above took 16 minutes 19 seconds and 95 core-minutes on 8 cores. A second clean-clone run, after the layout scripts' shared track code moved into `layout/cells.py` with the drawn polygons unchanged, gave the same values in 16 minutes 38 seconds and 93 core-minutes. A third, after the last change to the code (a shared run-name helper, comments on the kick devices), gave them again in 15 minutes 29 seconds and 86 core-minutes. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason, and CI prints it first.
 
@@ -101,7 +126,8 @@ You need the tools of the `chip` machine: ngspice 45 with the IHP SG13G2 kit in 
 |---|---|
 | `make` | builds the gm/ID tables, the sequencer's d_cosim model and runs the main testbenches at the typical corner, printing their table |
 | `make test` | runs the tests of the project's own measurement code, then `signoff run` on every configuration in `signoff/`, printing the open items first |
-| `make layout` | draws the six leaf cells into `build/gds` (also part of `make`) |
+| `make layout` | draws the six leaf cells and the macro into `build/gds` and writes the macro's LEF into `build/lef` (also part of `make`) |
+| `make wire-loads` | extracts the macro and its leaves and writes the capacitance of the wires between the blocks into `spice/wire_loads.spice` |
 | `make datasheet` | draws the plots in `doc/plots` and fills the tables of `doc/datasheet.md` from a finished sign-off run (`build/signoff/sutiva`, or `SIGNOFF_RUN=folder`) |
 | `make offset-spread` | runs the trim testbench on 50 mismatch samples at tt, outside CI, and prints the sigma of the offset at code 0 |
 | `make a1-sweep` | sweeps the model's pulse overshoot, settling and bandwidth with 2 pF against A1's unity-gain frequency, from the model bench of a finished sign-off run |
@@ -113,12 +139,12 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 | Folder | Contents |
 |---|---|
-| spice | one hand-written subcircuit a file, and the top cell `sutiva.spice` |
-| benches | ngspice testbenches, the test board they share, and the measurement scripts |
+| spice | one hand-written subcircuit a file, the top cell `sutiva.spice`, and the wire loads between blocks that `layout/wire_loads.py` writes |
+| benches | ngspice testbenches, the test board they share (`test_board.inc`, and `board.inc` with the channel on it), and the measurement scripts |
 | sizing | the gm/ID sweep deck and the script that writes its tables |
 | rtl, tb | the sequencer and its Icarus testbenches |
 | flow | the OpenROAD configuration of the sequencer and its script |
-| layout | one gdstk script for each drawn cell, the module they share for placing the kit's PCells, and the drawing code of the layout plot |
+| layout | one gdstk script for each drawn cell, the module they share for placing the kit's PCells, the macro's script of placements and wires, its LEF script for Magic, the wire load generator and the drawing code of the layout plot |
 | model | the Python model of the channel |
 | mk | make rules of the sequencer and the layout |
 | signoff | the sign-off configuration, the copy of the locked limits and the open items |

@@ -190,6 +190,44 @@ A slower A1 lowers the overshoot, but the zero then lies close to the closed-loo
 
 The flow's power report gives the routed sequencer a leakage of 85 nW with the slow library (1.08 V, 125 C) and 53 nW with the fast one (1.32 V, -40 C), or 79 nA and 40 nA from vddl. With the 19.4 nA of the power-down row at ff, 85 C, the estimate comes to about 98 nA against the stretch limit of 100 nA. Neither library lies at 85 C, and OpenSTA averages the leakage over the logic states, so the figure is an estimate only.
 
+## Parallel draws deleting the kit's temp files
+
+A clean-clone CI run failed in the planted faults of the channel, where signoff builds each fault's copy with `make layout` at the same time. The kit's PCell library writes each device module to a fixed name in the system temp folder on import and deletes it again, so one draw deleted the other's `via_stack_code_pre.py`. `layout/cells.py` now imports the library on the first device it draws, after setting a temp folder of the process's own (`tempfile.tempdir`, removed at exit), and the macro script, which draws no device, never imports it. `tests/test_parallel_draw.py` starts three draws at once and fails unless each writes its GDS. With the old `layout/cells.py` it failed 3 of 6 runs on this machine, and with the new one it passed 20 of 20.
+
+## Macro assembly
+
+The leaf pins are labels on short stubs, and several lie under a cell's own Metal2 tracks. Each pin's access point in `layout/sutiva.py` is a spot on the pin's net where a via stack up to Metal3 or Metal4 clears the cell's other metal and vias by the kit's spacings. The trim DAC's sign and enable stubs end under its pd track, so the macro carries them up in Metal1 past the track before their vias.
+
+The first draw of the macro failed lvs, because the two vss shields of the input pair began at the left edge with no via to the vss spine, and input_stage's vss then reached the rest of the net only through the substrate. The shields now start on the spine. drc found a via stack 0.2 um from a via of input_stage on its vdd strip (V1.b, M1.b) and a 0.21 um notch between the Metal2 pad on the vertical `in` strip and the strip's own landing (M2.b), and both access points moved along their strips. The first LEF placed the edge pins 0.15 um outside the outline, because each wire runs half its width past its ends, and a wire that meets the edge now stops flush with it. With these repairs the macro passed drc, lvs, lef and pex, and its configuration ended in SIGNOFF PASS (`signoff run signoff/sutiva_macro.toml`).
+
+The planted fault of the macro types the access points of follower_n's nbias and pbias pins the wrong way round, so each gate line lands on the other's track. lvs reports nbias and pbias unmatched.
+
+## Wire loads from the macro
+
+The top-level wire loads of `spice/wire_loads.spice` now come from the macro's extraction less the extraction of each leaf (`make wire-loads`, capacitance only). The generator first looked for the nets between blocks under the channel instance's prefix (xchannel_d), but Magic names them as the schematic of `sutiva` does (d), because they are nets of the macro's own subcircuit, and the first run stopped on the missing names. The generator now reads the plain names, and its test case uses them.
+
+| Net | Estimate (fF) | From the macro (fF) |
+|---|---|---|
+| in | 20 | 18.8 |
+| ins | 15 | 12.6 |
+| d | 10 | 2.8 |
+| n | 10 | 5.8 |
+| out | 20 | 5.9 |
+| nbias | 30 | 27.5 |
+| pbias | 30 | 35.8 |
+| pcas | 15 | 10.6 |
+| force | 20 | 32.4 |
+
+The estimated loads could not stay in the macro's schematic, because signoff's lvs refuses the kit's `cparasitic` as an ideal element. `sutiva` therefore holds one instance of `sutiva_channel`, which brings the loaded nets out as pins, and the testbenches simulate `sutiva_wired`, the same channel with its wire loads. The bias cell's testbench adds the macro's capacitance of nbias, pbias and pcas to its gate-area load. Its latest line settled in 0.70, 0.71 and 0.965 us at tt, ss_cold and ff_hot (`signoff sim signoff/bias.toml bias_lines`, extracted cell), against 0.70, 0.69 and 0.95 us with the gate area alone, so 35 ns of the 1 us row are left at ff, 85 C.
+
+The trim testbench's start points name the channel's inner nodes, and the new level of hierarchy renamed them (xdut.xls_t4.lat became xdut.xchannel.xls_t4.lat). With the old file, two trim runs at tt went to gmin stepping for 1 and 2 of their operating points, with the same offsets, and the testbench now prints that count as `gmin_points`. `make trim-start` solved the start points again on a trim run at tt with the macro's wire loads. Their DC levels were unchanged, since a wire load has no DC effect, and both runs printed `gmin_points = 0`.
+
+`make offset-spread` with every leaf extracted and the macro's wire loads gave a sigma of 71.5 nA for the offset at code 0 over 50 samples at tt, against 87 nA with the first three leaves extracted.
+
+## Macro at the corner crossings
+
+The macro's row was run once outside CI on the extracted macro where the specification's ranges cross. `signoff sim signoff/sutiva_macro.toml macro_ac` gave a worst bandwidth with 2 pF of 9.21 MHz at tt, 8.74 MHz at ss, -20 C, 3.0 V (ss_cold) and 8.65 MHz at ff_hot, and 8.60 MHz at ff, 85 C, 3.0 V (`--at vdd=3.0`). The run decks were then rerun by hand in ngspice with the passives against the transistors. ff transistors with wcs passives at 85 C and 3.0 V gave 8.04 MHz. With ss transistors and bcs passives at -20 C and 3.0 V, the point at 0 uA gave 10.3 MHz, but the points at 1 and 2 uA lost their operating point in gmin stepping, source stepping and the transient fallback, where the testbench starts each point in gmin stepping (noopiter). Started by Newton's method instead, the same deck converged and gave 10.3, 11.1 and 11.9 MHz at 0, 1 and 2 uA. The macro works there, and the failure is the simulator's start from gmin stepping at that crossing. The testbench keeps its gmin start, which the channel's ac testbench needs at ss, -20 C with wcs passives, and this crossing is listed here rather than mended.
+
 ## CI time
 
 The last clean-clone CI run before this work took 24 minutes and 157 core-minutes on 8 cores, with about 118 core-minutes in the 324 runs of the trim testbench and the supply testbench running alone for the last 3 minutes. A profile of one trim run at ss, -20 C (16 s) showed three operating points in gmin stepping at about 4.4 s each, the first one and the first of each code's sign, while a point started from the node sets of a nearby solution converged in 0.2 s and reloading the deck took 0.85 s. The trim script now starts every operating point from node sets: of the same code, or of the latest code of the same sign, with the level shifters of the changed bits flipped, and for the first point and the first sinking code from start points committed in `benches/trim_start.txt` (`make trim-start`). Node sets only start a point, so the codes, samples, conditions and corners are unchanged, and four samples at ss, -20 C, 3.0 V gave the same trimmed offsets as before within 0.1 pA. Those four runs took 99 core-seconds with the old script and 36 with the new one on the same machine, and no trim run of the final CI went through gmin stepping.
