@@ -279,3 +279,25 @@ def test_macro_plot_without_macro_run_fails(tmp_path):
     run = run_folder(tmp_path)
     with pytest.raises(FileNotFoundError, match="sutiva_macro"):
         datasheet.plot_macro(run, tmp_path)
+
+
+def test_macro_table_takes_the_worst_current_in_either_order(tmp_path):
+    print("checking the macro's bandwidth table on two corners of three currents")
+    run = run_folder(tmp_path)
+    for order in (1, -1):
+        rows = [("macro_bandwidth", "tt", 9.2, "MHz"), ("macro_bandwidth", "tt", 10.5, "MHz"),
+                ("macro_bandwidth", "ff_hot", 8.6, "MHz"), ("macro_bandwidth", "ff_hot", 4.3, "MHz"),
+                ("other_row", "ff_hot", 1.0, "MHz")][::order]
+        write_values(run.parent / "sutiva_macro", rows)
+        lines = datasheet.macro_table(run)
+        assert "| tt | 9.20 |" in lines and "| ff_hot | 4.30 |" in lines
+        assert not any("1.00" in line for line in lines)
+
+
+def test_macro_table_without_its_row_fails(tmp_path):
+    run = run_folder(tmp_path)
+    write_values(run.parent / "sutiva_macro", [("other_row", "tt", 1.0, "MHz")])
+    with pytest.raises(ValueError, match="macro_bandwidth"):
+        datasheet.macro_table(run)
+    with pytest.raises(FileNotFoundError):
+        datasheet.macro_table(tmp_path / "nothing" / "sutiva")
