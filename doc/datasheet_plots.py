@@ -268,6 +268,17 @@ def layout_drawing():
     return module
 
 
+def finish_layout(figure, drawing, cells, made_by, out, legend_height):
+    """Legend, footer naming the run's cell folder, and the written PNG of a layout figure."""
+    drawing.draw_legend(figure, fontsize=5)
+    figure.tight_layout(rect=(0, legend_height, 1, 1))
+    figure.legends[-1].set_bbox_to_anchor((0.5, 0.03))
+    figure.text(0.01, 0.01, f"{SCRIPT} with layout/plot.py from {run_name(cells)}, made by {made_by}", fontsize=5, color="0.4")
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+    print(f"datasheet: wrote {shown(out)}")
+
+
 def plot_layout(root, plots):
     """The drawn cells as sign-off extracted them."""
     drawing = layout_drawing()
@@ -277,15 +288,7 @@ def plot_layout(root, plots):
         if not path.is_file():
             raise FileNotFoundError(f"{path}: no layout of {cell} in the sign-off run")
         drawing.draw_cell(axis, path, cell, fontsize=7)
-    drawing.draw_legend(figure, fontsize=5)
-    figure.tight_layout(rect=(0, 0.1, 1, 1))
-    figure.legends[-1].set_bbox_to_anchor((0.5, 0.03))
-    figure.text(0.01, 0.01, f"{SCRIPT} with layout/plot.py from {run_name(Path(root) / 'cells')}, made by {MADE_BY}",
-                fontsize=5, color="0.4")
-    out = Path(plots) / "layout.png"
-    figure.savefig(out, dpi=DPI)
-    plt.close(figure)
-    print(f"datasheet: wrote {shown(out)}")
+    finish_layout(figure, drawing, Path(root) / "cells", MADE_BY, Path(plots) / "layout.png", 0.1)
 
 
 def plot_macro(root, plots):
@@ -297,15 +300,7 @@ def plot_macro(root, plots):
         raise FileNotFoundError(f"{path}: no layout of the macro beside the sign-off run")
     figure, axis = plt.subplots(figsize=(SIZE[0] * 1.6, SIZE[1] * 1.25))
     drawing.draw_cell(axis, path, "sutiva", fontsize=7)
-    drawing.draw_legend(figure, fontsize=5)
-    figure.tight_layout(rect=(0, 0.08, 1, 1))
-    figure.legends[-1].set_bbox_to_anchor((0.5, 0.03))
-    figure.text(0.01, 0.01, f"{SCRIPT} with layout/plot.py from {run_name(cells)}, made by signoff run signoff/sutiva_macro.toml",
-                fontsize=5, color="0.4")
-    out = Path(plots) / "macro.png"
-    figure.savefig(out, dpi=DPI)
-    plt.close(figure)
-    print(f"datasheet: wrote {shown(out)}")
+    finish_layout(figure, drawing, cells, "signoff run signoff/sutiva_macro.toml", Path(plots) / "macro.png", 0.08)
 
 
 def read_model(root, corner="tt"):
