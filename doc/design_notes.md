@@ -200,6 +200,8 @@ The leaf pins are labels on short stubs, and several lie under a cell's own Meta
 
 The first draw of the macro failed lvs, because the two vss shields of the input pair began at the left edge with no via to the vss spine, and input_stage's vss then reached the rest of the net only through the substrate. The shields now start on the spine. drc found a via stack 0.2 um from a via of input_stage on its vdd strip (V1.b, M1.b) and a 0.21 um notch between the Metal2 pad on the vertical `in` strip and the strip's own landing (M2.b), and both access points moved along their strips. The first LEF placed the edge pins 0.15 um outside the outline, because each wire runs half its width past its ends, and a wire that meets the edge now stops flush with it. With these repairs the macro passed drc, lvs, lef and pex, and its configuration ended in SIGNOFF PASS (`signoff run signoff/sutiva_macro.toml`).
 
+Four Metal4 wires cross the room kept for the bandwidth banks right of follower_n: the vss stubs of follower_n and follower_p at y = 45.67 and 57.52 um, `out` at 61.49 um and follower_n's vdd stub at 78.20 um. The banks must keep their own Metal4 clear of them.
+
 The planted fault of the macro types the access points of follower_n's nbias and pbias pins the wrong way round, so each gate line lands on the other's track. lvs reports nbias and pbias unmatched.
 
 ## Wire loads from the macro
