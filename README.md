@@ -29,24 +29,24 @@ The figures below come from the clean-clone CI run of 2026-12-25 (`bash .ci/run`
 | Transimpedance, 0 to 2 uA | 99.5 to 100.5 dBOhm | 100.01 dBOhm | tt | extracted leaves |
 | Current gain, 0 to 2 uA | 0.97 to 1.03 | 0.99999 | ss, 85 C | extracted leaves |
 | Input resistance at DC | 10 Ohm at most | 0.155 Ohm | ss, 85 C | extracted leaves |
-| -3 dB bandwidth with 2 pF | 1 MHz at least | 7.35 MHz | ss, 85 C | extracted leaves |
+| -3 dB bandwidth with 2 pF | 1 MHz at least | 7.60 MHz | ss, 85 C | extracted leaves |
 | Phase margin of the boosted loop, 0 to 2 pF, M12 at 4.4 and 7.6 uA | 45 deg at least | 65.9 deg | ff, 85 C | extracted leaves |
-| Follower overshoot in the cascode currents | 15% at most | 6.3% | ff, -20 C | extracted leaves |
+| Follower overshoot in the cascode currents | 15% at most | 6.0% | ff, -20 C | extracted leaves |
 | Input noise at 100 kHz with 2 pF | 10 pA/rtHz at most | 2.79 pA/rtHz | ff, 85 C | extracted leaves |
 | Offset after trim, 12 samples, -20 to 85 C, 3.0 to 3.6 V | 80 nA at most | 35.7 nA | ss with wcs passives, 85 C, 3.6 V, sample 1 | extracted leaves |
 | Untrimmed offset, sigma of 12 samples | 120 nA at most | 71.1 nA | ff with bcs passives, -20 C, 3.0 V | extracted leaves |
 | Wake-up to valid at 1 uA with 2 pF, codes +15, -15 and +1 | 5 us at most | 4.05 us | every corner | extracted leaves |
 | valid after out has settled | 0 us at least | 0.17 us | ff, 85 C | extracted leaves |
-| out above vload through wake-ups and power-downs, with light and dark | 100 mV at most | 64 mV | ff, -20 C | extracted leaves |
-| out below vload through wake-ups and power-downs, with light and dark | 400 mV at most | 336 mV | ss, -20 C | extracted leaves |
+| out above vload through wake-ups and power-downs, with light and dark | 100 mV at most | 69 mV | ff, -20 C | extracted leaves |
+| out below vload through wake-ups and power-downs, with light and dark | 400 mV at most | 350 mV | ss, -20 C | extracted leaves |
 | Lowest level of in through wake-ups and power-downs | 0.6 V at least | 0.87 V | ss, -20 C | extracted leaves |
 | Pulse settling to 1% after a 1 uA step with 2 pF | 1 us at most | 0.30 us | ss, 85 C | extracted leaves |
-| Pulse overshoot with 2 pF (stretch, a design target) | 15% at most | 20.1%, missed at tt and both ff corners | ff, 85 C | extracted leaves |
+| Pulse overshoot with 2 pF (stretch, a design target) | 15% at most | 20.2%, missed at tt and both ff corners | ff, 85 C | extracted leaves |
 | Active power | 200 uW at most | 117.5 uW | tt | extracted leaves |
 | Power-down current at 85 C (stretch) | 100 nA at most | 19.4 nA, and about 79 nA more in the sequencer | ff, 85 C | extracted leaves, and the flow's estimate |
 | Trim step, DNL and settling | 36 to 44 nA, 0.5 LSB, 1 us | 40.15 nA, 0.042 LSB, 0.23 us | ff, 85 C and ss, 85 C | extracted leaves |
 | vddl absent: every pd asserted and the trim at zero, from both latch starts | met | met | ss, -20 C and ff, 85 C | extracted leaves |
-| Model bandwidth against the transistors, 1 uA, 2 pF | 15% at most | 7.8% (3.1% at ss, 85 C) | ff, 85 C | model |
+| Model bandwidth against the transistors, 1 uA, 2 pF | 15% at most | 7.3% (3.1% at ss, 85 C) | ff, 85 C | model |
 | THD at 1 uA and 100 kHz (stretch) | 1% at most | 0.00002% | ss, 85 C | model |
 | Offset left by the trim procedure over the trim range | 30 nA at most | 20.5 nA | ff, -20 C | model |
 | Sequencer testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | logic |
@@ -61,9 +61,9 @@ Each leaf cell also has a configuration of kind analog of its own (`signoff/CELL
 | Cell | Size | Row | Limit | Worst, extracted |
 |---|---|---|---|---|
 | input_stage | 83.0 x 28.7 um | phase margin of the boosted loop with 2 pF (`boost`) | 45 deg at least | 66.2 deg, ff, 85 C |
-| follower_p | 44.4 x 20.4 um | overshoot of the cascode current (`follow_p`) | 15% at most | 6.1%, ff, 85 C |
-| follower_n | 32.4 x 34.8 um | overshoot of the output current (`follow_n`) | 15% at most | 0.8%, ff, 85 C |
-| bias | 132.8 x 32.1 um | latest gate line within 1% of final 1 us after pd_bias, with the channel's gate load (`bias_lines`) | 1 us at most | 0.95 us, ff, 85 C |
+| follower_p | 44.4 x 20.4 um | overshoot of the cascode current (`follow_p`) | 15% at most | 5.8%, ff, 85 C |
+| follower_n | 32.4 x 34.8 um | overshoot of the output current (`follow_n`) | 15% at most | 1.6%, ff, 85 C |
+| bias | 132.8 x 32.1 um | latest gate line within 1% of final 1 us after pd_bias, with the channel's gate load and the macro's wires (`bias_lines`) | 1 us at most | 0.97 us, ff, 85 C |
 | level_shifter | 18.1 x 12.5 um | delay from a to y at vddl 1.08 V, with the pd_in and en_in switch gates (`shift`) | 50 ns at most | 6.2 ns, ss, -20 C |
 | trim_dac | 55.1 x 34.1 um | every step over codes 1 to 15 of both signs (`dac_steps`) | 36 to 44 nA | 39.06 to 40.65 nA, ss, -20 C and ff, 85 C |
 

@@ -174,17 +174,17 @@ Magic puts the body of the 116 um rppd nulling resistor on a net of its own with
 
 ## Pulse overshoot above its design target
 
-With 2 pF the pulse response to a 1 uA step overshoots by 10% at ss, -20 C and up to 20% at ff, 85 C (pulse bench, extracted cells), against a design target of 15%. The overshoot comes from the zero that the input's current division puts at A1's unity-gain frequency, not from the loop's phase margin, which stays above 65 degrees. `make a1-sweep` sweeps that frequency in the Python model fitted at tt in the clean-clone CI run, with A1's DC gain, second pole and zero kept:
+With 2 pF the pulse response to a 1 uA step overshoots by 11% at ss, -20 C and up to 20% at ff, 85 C (pulse bench, extracted cells), against a design target of 15%. The overshoot comes from the zero that the input's current division puts at A1's unity-gain frequency, not from the loop's phase margin, which stays above 65 degrees. `make a1-sweep` sweeps that frequency in the Python model fitted at tt in the clean-clone CI run with the macro's wire loads, with A1's DC gain, second pole and zero kept:
 
 | A1 unity gain (MHz) | Overshoot (%) | Settling to 1% (us) | Bandwidth (MHz) |
 |---|---|---|---|
-| 0.30 | 2.9 | 0.73 | 6.63 |
-| 0.68 | 5.5 | 0.53 | 7.14 |
-| 1.10 | 7.4 | 0.42 | 7.66 |
-| 2.61 (design) | 11.6 | 0.26 | 9.15 |
-| 4.00 | 13.3 | 0.22 | 10.10 |
+| 0.30 | 2.9 | 0.73 | 6.90 |
+| 0.68 | 5.5 | 0.53 | 7.43 |
+| 1.10 | 7.6 | 0.42 | 7.96 |
+| 2.61 (design) | 12.0 | 0.26 | 9.52 |
+| 4.00 | 14.0 | 0.21 | 10.51 |
 
-A slower A1 lowers the overshoot, but the zero then lies close to the closed-loop pole, and the rest of the step comes as a slow tail, so the settling time grows nearly threefold and the bandwidth falls by a quarter. The model's overshoot is about 4 points below the pulse bench's at tt (11.6% against 15.6%). It takes each follower node as a single pole, so its figures give the trend and not the transistors' values. A1 is kept as it is, the row stays printed as an unmet stretch row, and the narrow codes of the bandwidth select are the way to a few percent of overshoot.
+A slower A1 lowers the overshoot, but the zero then lies close to the closed-loop pole, and the rest of the step comes as a slow tail, so the settling time grows nearly threefold and the bandwidth falls by a quarter. The model's overshoot is about 4 points below the pulse bench's at tt (12.0% against 16.0%). It takes each follower node as a single pole, so its figures give the trend and not the transistors' values. A1 is kept as it is, the row stays printed as an unmet stretch row, and the narrow codes of the bandwidth select are the way to a few percent of overshoot.
 
 ## Sequencer idle current
 
@@ -219,6 +219,8 @@ The top-level wire loads of `spice/wire_loads.spice` now come from the macro's e
 | pbias | 30 | 35.8 |
 | pcas | 15 | 10.6 |
 | force | 20 | 32.4 |
+
+With these loads every row of `signoff/sutiva.toml` still held in the clean-clone CI run. The smaller loads at out and d raised the channel's worst bandwidth with 2 pF from 7.35 to 7.60 MHz (ss_hot), the pulse overshoot at ff_hot from 20.1 to 20.2%, out's largest rise above vload through the wake-ups from 64 to 69 mV (ff_cold) and its largest fall below from 336 to 350 mV (ss_cold), and the overshoot of follower_n's own testbench from 0.8 to 1.6% (ff_hot). The channel's bandwidth with 2 pF at its worst current agrees with the whole extracted macro's within 0.7% (9.18 against 9.21 MHz at tt, 8.68 against 8.74 MHz at ss_cold and 8.64 against 8.65 MHz at ff_hot).
 
 The estimated loads could not stay in the macro's schematic, because signoff's lvs refuses the kit's `cparasitic` as an ideal element. `sutiva` therefore holds one instance of `sutiva_channel`, which brings the loaded nets out as pins, and the testbenches simulate `sutiva_wired`, the same channel with its wire loads. The bias cell's testbench adds the macro's capacitance of nbias, pbias and pcas to its gate-area load. Its latest line settled in 0.70, 0.71 and 0.965 us at tt, ss_cold and ff_hot (`signoff sim signoff/bias.toml bias_lines`, extracted cell), against 0.70, 0.69 and 0.95 us with the gate area alone, so 35 ns of the 1 us row are left at ff, 85 C.
 
