@@ -12,8 +12,10 @@ Sutiva macro transimpedance against frequency with 2 pF
 * the drawn macro, extracted whole
 xdut vdd 0 vddl pdn ins vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0 sutiva
 
-* Start each operating point in gmin stepping, as the channel's ac testbench does.
-.option noopiter
+* Start each operating point by Newton's method, with ngspice's gmin stepping
+* after it. Started in gmin stepping alone (noopiter), as the channel's ac
+* testbench is, the points at 1 and 2 uA failed with ss transistors and bcs
+* passives at -20 C.
 
 .control
 * bandwidth at no, half and full photocurrent

@@ -230,7 +230,7 @@ The trim testbench's start points name the channel's inner nodes, and the new le
 
 ## Macro at the corner crossings
 
-The macro's row was run once outside CI on the extracted macro where the specification's ranges cross. `signoff sim signoff/sutiva_macro.toml macro_ac` gave a worst bandwidth with 2 pF of 9.21 MHz at tt, 8.74 MHz at ss, -20 C, 3.0 V (ss_cold) and 8.65 MHz at ff_hot, and 8.60 MHz at ff, 85 C, 3.0 V (`--at vdd=3.0`). The run decks were then rerun by hand in ngspice with the passives against the transistors. ff transistors with wcs passives at 85 C and 3.0 V gave 8.04 MHz. With ss transistors and bcs passives at -20 C and 3.0 V, the point at 0 uA gave 10.3 MHz, but the points at 1 and 2 uA lost their operating point in gmin stepping, source stepping and the transient fallback, where the testbench starts each point in gmin stepping (noopiter). Started by Newton's method instead, the same deck converged and gave 10.3, 11.1 and 11.9 MHz at 0, 1 and 2 uA. The macro works there, and the failure is the simulator's start from gmin stepping at that crossing. The testbench keeps its gmin start, which the channel's ac testbench needs at ss, -20 C with wcs passives, and this crossing is listed here rather than mended.
+The macro's row was run once outside CI on the extracted macro where the specification's ranges cross. `signoff sim signoff/sutiva_macro.toml macro_ac` gave a worst bandwidth with 2 pF of 9.21 MHz at tt, 8.74 MHz at ss, -20 C, 3.0 V (ss_cold) and 8.65 MHz at ff_hot, and 8.60 MHz at ff, 85 C, 3.0 V (`--at vdd=3.0`). The run decks were then rerun by hand in ngspice with the passives against the transistors. ff transistors with wcs passives at 85 C and 3.0 V gave 8.04 MHz. With ss transistors and bcs passives at -20 C and 3.0 V, the point at 0 uA gave 10.3 MHz, but the points at 1 and 2 uA lost their operating point in gmin stepping, source stepping and the transient fallback, because the testbench then started each point in gmin stepping (noopiter), as the channel's ac testbench must at ss, -20 C. Started by Newton's method, with ngspice's gmin stepping after it, the same deck converged there and gave 10.3, 11.1 and 11.9 MHz at 0, 1 and 2 uA, and the ff crossing again gave 8.04 MHz. The macro's testbench now starts that way, and it gives the same figures as before at tt, ss_cold, ff_hot and ff, 85 C, 3.0 V.
 
 ## CI time
 
