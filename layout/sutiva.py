@@ -71,8 +71,8 @@ ACCESS = {
 }
 
 # The trim DAC's sign and enable stubs end under its pd track, so they are
-# carried up in Metal1 past it before their vias.
-STUBS = {"en": (15.51, 15.67), "s": (12.39, 12.55), "sb": (11.51, 11.67)}
+# carried up in Metal1 past it (left, right, bottom, top) before their vias.
+STUBS = {"en": (15.51, 15.67, 15.3, 16.35), "s": (12.39, 12.55, 15.3, 16.35), "sb": (11.51, 11.67, 15.3, 16.35)}
 
 
 def at(pin):
@@ -105,8 +105,8 @@ SELECTS = {"sign_h": 110.9, "sign_hb": 111.7, "mag3_h": 112.5, "mag3_hb": 113.3,
            "mag1_h": 114.9, "mag1_hb": 115.7, "mag2_hb": 116.5, "mag0_h": 117.3, "mag0_hb": 118.1}
 EN_BIAS_UP, FORCE_ROW = 118.9, 121.3
 
-# vertical runs through the gap between the followers
-PD_BIAS_DOWN, FORCE_UP, EN_BIAS_DOWN = 145.21, 148.0, 149.4
+# vertical runs through the gap between the followers, and follower_p's nbias leg
+FORCE_UP, EN_BIAS_DOWN, FOLLOW_P_NBIAS = 148.0, 149.4, 128.0
 
 # Each wire is a list of points, from a pin or a junction to a pin or a
 # junction. Vertical segments are Metal3 and horizontal ones Metal4.
@@ -121,7 +121,7 @@ WIRES = {
     "nbias": [
         ["xbias.nbias", (x_of("xbias.nbias"), NBIAS), (x_of("xfollow_n.nbias"), NBIAS), "xfollow_n.nbias"],
         [(x_of("xinput.nbias"), NBIAS), "xinput.nbias"],
-        [(128.0, NBIAS), (128.0, y_of("xfollow_p.nbias")), "xfollow_p.nbias"],
+        [(FOLLOW_P_NBIAS, NBIAS), (FOLLOW_P_NBIAS, y_of("xfollow_p.nbias")), "xfollow_p.nbias"],
         [(x_of("xtrim.nbias"), NBIAS), "xtrim.nbias"],
     ],
     "pbias": [
@@ -135,7 +135,7 @@ WIRES = {
         ["xbias.force", (x_of("xbias.force"), FORCE), (FORCE_UP, FORCE), (FORCE_UP, FORCE_ROW)],
         [(x_of("xls_t4.clear"), FORCE_ROW), (x_of("xls_out.set"), FORCE_ROW)],
     ],
-    "pd_bias_h": [["xls_bias.y", (PD_BIAS_DOWN, PD_BIAS), (x_of("xbias.pd"), PD_BIAS), "xbias.pd"]],
+    "pd_bias_h": [["xls_bias.y", (x_of("xls_bias.y"), PD_BIAS), (x_of("xbias.pd"), PD_BIAS), "xbias.pd"]],
     "en_bias_h": [["xls_bias.yb", (x_of("xls_bias.yb"), EN_BIAS_UP), (EN_BIAS_DOWN, EN_BIAS_UP),
                    (EN_BIAS_DOWN, EN_BIAS), (x_of("xbias.en"), EN_BIAS), "xbias.en"]],
     "pd_in_h": [
@@ -222,8 +222,8 @@ def pin_stack(cell, pin, top, columns=1):
     layer = ACCESS[leaf][name][0]
     x, y = at(pin)
     if leaf == "trim_dac" and name in STUBS:
-        left, right = STUBS[name]
-        rect(cell, "Metal1", origin_x + left, origin_y + 15.3, origin_x + right, origin_y + 16.35)
+        left, right, bottom, top_edge = STUBS[name]
+        rect(cell, "Metal1", origin_x + left, origin_y + bottom, origin_x + right, origin_y + top_edge)
     via(cell, x, y, layer, top, columns=columns)
 
 
@@ -265,9 +265,6 @@ def main(path):
         if leaf not in leaves:
             library = gdstk.read_gds(os.path.join(folder, f"{leaf}.gds"))
             leaves[leaf] = next(cell for cell in library.cells if cell.name == leaf)
-            for cell in library.cells:
-                if cell.name != leaf:
-                    leaves.setdefault(cell.name, cell)
         top.add(gdstk.Reference(leaves[leaf], (x, y)))
     print(f"sutiva: placed {len(PLACE)} leaf instances")
 
