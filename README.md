@@ -22,7 +22,7 @@ Every device is an sg13_hv MOS transistor on a 3.3 V supply, and the 1.2 V contr
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-25 (`bash .ci/run`, which runs `make test` and with it `signoff run signoff/sutiva.toml`), at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). It ended in SIGNOFF PASS, as did the six cell configurations. All six leaf cells are simulated from their extracted layouts (capacitance only), joined by the capacitance of the wires between the blocks that the extraction of the drawn macro gives (`spice/wire_loads.spice`). The model rows come from the Python model, fitted at each corner to runs of the same blocks. Each figure is the worst value over the corners where the row applies. `doc/datasheet.md` gives the least, typical and greatest values with their plots.
+The figures below come from the clean-clone CI run of 2026-12-25 (`bash .ci/run`, which runs `make test` and with it `signoff run signoff/sutiva.toml`), at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). It ended in SIGNOFF PASS, as did the six cell configurations and the macro's. All six leaf cells are simulated from their extracted layouts (capacitance only), joined by the capacitance of the wires between the blocks that the extraction of the drawn macro gives (`spice/wire_loads.spice`). The model rows come from the Python model, fitted at each corner to runs of the same blocks. Each figure is the worst value over the corners where the row applies. `doc/datasheet.md` gives the least, typical and greatest values with their plots.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ Its planted fault types the access points of follower_n's nbias and pbias pins t
 
 ![Layout of the whole macro](doc/plots/macro.png)
 
-The clean-clone CI run above took 16 minutes 19 seconds and 95 core-minutes on 8 cores. A second clean-clone run, after the layout scripts' shared track code moved into `layout/cells.py` with the drawn polygons unchanged, gave the same values in 16 minutes 38 seconds and 93 core-minutes. A third, after the last change to the code (a shared run-name helper, comments on the kick devices), gave them again in 15 minutes 29 seconds and 86 core-minutes. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason, and CI prints it first.
+The clean-clone CI run above took 15 minutes 30 seconds and 87 core-minutes on 8 cores, with the macro's configuration in 21 seconds of it, against 15 minutes 29 seconds and 86 core-minutes before the macro was drawn. An earlier clean-clone run of the same circuits gave the same values in 15 minutes 38 seconds. All 324 trim runs started every operating point from its node sets, with none in gmin stepping. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason, and CI prints it first.
 
 ## Not built, and why
 

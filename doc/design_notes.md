@@ -247,3 +247,15 @@ With the three new cell configurations and every leaf extracted, the clean-clone
 | model | 5 | 3.8 | 0.8 |
 
 In the run's file times, the testbenches start in the order of the rows that first name them, so the supply testbench, whose row is the project's last, still runs alone for about the last 3 minutes. No run on 2 cores was timed.
+
+With the macro drawn, its own configuration and its wire loads, the clean-clone CI run (`bash .ci/run`, in a clone beside the shared lock, so the lock check ran) took 15 minutes 30 seconds and 87 core-minutes on 8 cores, against 15 minutes 29 seconds and 86 core-minutes for the last run before. An earlier clean-clone run of the same circuits and benches, before the macro's testbench changed its start and before changes to documents and plots, took 15 minutes 38 seconds and gave the same figures. `signoff/sutiva.toml` took 11.6 minutes for its rows and 2.0 minutes for its three planted faults, `signoff/sutiva_macro.toml` 21 seconds with its drc, lvs, pex, lef, row and fault, and the installation, the build (the macro and its LEF included) and the five cell configurations before them 1.3 minutes. All 324 trim runs printed `gmin_points = 0`. The five slowest testbenches, in core-minutes, were:
+
+| Testbench | Runs | Core-minutes | Longest run (min) |
+|---|---|---|---|
+| trim | 324 | 32.9 | 0.2 |
+| wake | 5 | 10.3 | 2.2 |
+| loop | 5 | 9.8 | 2.3 |
+| supply | 2 | 5.3 | 2.8 |
+| model | 5 | 3.4 | 0.8 |
+
+The macro's own ac testbench took 0.3 core-minutes at its three corners. No run on 2 cores was timed.
