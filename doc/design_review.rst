@@ -447,8 +447,9 @@ does not run. It changed no part of the architecture.
      - ``layout/cells.py`` imports the kit's library on first use, with a
        temp folder of the drawing process's own, removed at exit.
      - ``tests/test_parallel_draw.py`` draws three cells in parallel
-       processes and fails unless each GDS is written. The faults check in
-       CI, which builds five planted faults at once.
+       processes and fails unless each GDS is written. The faults check of
+       ``signoff/sutiva.toml`` in CI, which builds the channel's three
+       planted faults at once, two of them with ``make layout``.
    * - N2
      - moderate
      - The node shunt can't leave ``signoff/sutiva.toml``, because the vddl
