@@ -17,16 +17,5 @@ xdut vdd 0 vddl pdn ins vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 tri
 * testbench is, the points at 1 and 2 uA failed with ss transistors and bcs
 * passives at -20 C.
 
-.control
-* bandwidth at no, half and full photocurrent
-foreach current 0 1u 2u
-  alter ipd dc = $current
-  ac dec 40 1k 100meg
-  meas ac flat find vdb(out) at=1k
-  let edge = flat - 3
-  meas ac corner when vdb(out)=edge fall=1
-  let bandwidth = corner / 1e6
-  echo "bw_mhz = $&bandwidth"
-end
-.endc
+.include bandwidth.inc
 .end
