@@ -94,7 +94,7 @@ Its planted fault types the access points of follower_n's nbias and pbias pins t
 
 ![Layout of the whole macro](doc/plots/macro.png)
 
-The clean-clone CI run above took 15 minutes 30 seconds and 87 core-minutes on 8 cores, with the macro's configuration in 21 seconds of it, against 15 minutes 29 seconds and 86 core-minutes before the macro was drawn. An earlier clean-clone run of the same circuits gave the same values in 15 minutes 38 seconds. All 324 trim runs started every operating point from its node sets, with none in gmin stepping. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason, and CI prints it first.
+The clean-clone CI run above took 14 minutes 47 seconds and 80 core-minutes on 8 cores, with the macro's configuration in 20 seconds of it, against 15 minutes 29 seconds and 86 core-minutes before the macro was drawn. Two earlier clean-clone runs of the same circuits gave the same values in 15 minutes 38 seconds and 15 minutes 30 seconds. All 324 trim runs started every operating point from its node sets, with none in gmin stepping. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason, and CI prints it first.
 
 ## Not built, and why
 

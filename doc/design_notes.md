@@ -248,14 +248,14 @@ With the three new cell configurations and every leaf extracted, the clean-clone
 
 In the run's file times, the testbenches start in the order of the rows that first name them, so the supply testbench, whose row is the project's last, still runs alone for about the last 3 minutes. No run on 2 cores was timed.
 
-With the macro drawn, its own configuration and its wire loads, the clean-clone CI run (`bash .ci/run`, in a clone beside the shared lock, so the lock check ran) took 15 minutes 30 seconds and 87 core-minutes on 8 cores, against 15 minutes 29 seconds and 86 core-minutes for the last run before. An earlier clean-clone run of the same circuits and benches, before the macro's testbench changed its start and before changes to documents and plots, took 15 minutes 38 seconds and gave the same figures. `signoff/sutiva.toml` took 11.6 minutes for its rows and 2.0 minutes for its three planted faults, `signoff/sutiva_macro.toml` 21 seconds with its drc, lvs, pex, lef, row and fault, and the installation, the build (the macro and its LEF included) and the five cell configurations before them 1.3 minutes. All 324 trim runs printed `gmin_points = 0`. The five slowest testbenches, in core-minutes, were:
+With the macro drawn, its own configuration and its wire loads, the clean-clone CI run (`bash .ci/run`, in a clone beside the shared lock, so the lock check ran) took 14 minutes 47 seconds and 80 core-minutes on 8 cores, against 15 minutes 29 seconds and 86 core-minutes for the last run before. Two earlier clean-clone runs of the same circuits, before the macro's testbench changed its start and before the two ac testbenches shared their measurement, took 15 minutes 38 seconds and 15 minutes 30 seconds (87 core-minutes), and all three gave the same figures. In the last run `signoff/sutiva.toml` took 10.8 minutes for its rows and 2.3 minutes for its three planted faults, `signoff/sutiva_macro.toml` 20 seconds with its drc, lvs, pex, lef, row and fault, and the installation, the build (the macro and its LEF included) and the five cell configurations before them 1.1 minutes. All 324 trim runs printed `gmin_points = 0`. The five slowest testbenches, in core-minutes, were:
 
 | Testbench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| trim | 324 | 32.9 | 0.2 |
-| wake | 5 | 10.3 | 2.2 |
-| loop | 5 | 9.8 | 2.3 |
-| supply | 2 | 5.3 | 2.8 |
-| model | 5 | 3.4 | 0.8 |
+| trim | 324 | 30.3 | 0.2 |
+| wake | 5 | 9.2 | 2.0 |
+| loop | 5 | 7.8 | 1.8 |
+| supply | 2 | 5.7 | 3.1 |
+| model | 5 | 3.0 | 0.7 |
 
 The macro's own ac testbench took 0.3 core-minutes at its three corners. No run on 2 cores was timed.
