@@ -10,7 +10,7 @@ Sutiva macro transimpedance against frequency with 2 pF
 .param pdac=1 cpd=2p
 
 * the drawn macro, extracted whole
-xdut vdd 0 vddl pdn ins vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0 sutiva
+xdut vdd 0 vddl pdn ins vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0 vload alc_en sample sutiva
 
 * Start each operating point by Newton's method, with ngspice's gmin stepping
 * after it. Started in gmin stepping alone (noopiter), as the channel's ac

@@ -44,7 +44,8 @@ xcload out vload cap_cmim w=8.15u l=8.15u
 
 * The sequencer holds every pd pin asserted while vddl ramps, so the pins
 * follow vddl. It then releases pd_bias, pd_in and pd_out 2 us apart. The
-* trim pins go to all ones at 16 us, so the drop must force them to zero.
+* trim pins, alc_en and sample go high at 16 us, so the drop must force them
+* to zero.
 vpd_bias pd_bias_drive 0 pwl(0 0 10u 0 15u {vddl} 17u {vddl} {17u+edge} 0)
 vpd_in pd_in_drive 0 pwl(0 0 10u 0 15u {vddl} 19u {vddl} {19u+edge} 0)
 vpd_out pd_out_drive 0 pwl(0 0 10u 0 15u {vddl} 21u {vddl} {21u+edge} 0)
@@ -57,8 +58,10 @@ rtrim3 trim_drive trim3 1k
 rtrim2 trim_drive trim2 1k
 rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
+ralc trim_drive alc_en 1k
+rsample trim_drive sample 1k
 
-xdut vdd 0 vddl pdn pdn vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0 sutiva_wired
+xdut vdd 0 vddl pdn pdn vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 trim1 trim0 vload alc_en sample sutiva_wired
 
 * start every shifter latch with y low (start=0) or high (start=1)
 .ic v(xdut.xchannel.xls_bias.lat)={start*vdd} v(xdut.xchannel.xls_bias.latb)={(1-start)*vdd}
@@ -69,11 +72,14 @@ xdut vdd 0 vddl pdn pdn vref iref out pd_bias pd_in pd_out trim4 trim3 trim2 tri
 .ic v(xdut.xchannel.xls_t2.lat)={start*vdd} v(xdut.xchannel.xls_t2.latb)={(1-start)*vdd}
 .ic v(xdut.xchannel.xls_t1.lat)={start*vdd} v(xdut.xchannel.xls_t1.latb)={(1-start)*vdd}
 .ic v(xdut.xchannel.xls_t0.lat)={start*vdd} v(xdut.xchannel.xls_t0.latb)={(1-start)*vdd}
+.ic v(xdut.xchannel.xls_alc.lat)={start*vdd} v(xdut.xchannel.xls_alc.latb)={(1-start)*vdd}
+.ic v(xdut.xchannel.xls_sample.lat)={start*vdd} v(xdut.xchannel.xls_sample.latb)={(1-start)*vdd}
 
 .control
 save v(vddl) v(vdd) v(out) v(xdut.force) i(vdd)
 save v(xdut.xchannel.pd_bias_h) v(xdut.xchannel.pd_in_h) v(xdut.xchannel.pd_out_h)
 save v(xdut.xchannel.sign_h) v(xdut.xchannel.mag3_h) v(xdut.xchannel.mag2_h) v(xdut.xchannel.mag1_h) v(xdut.xchannel.mag0_h)
+save v(xdut.xchannel.alc_h) v(xdut.xchannel.sample_h)
 
 * run both latch starts with vdd up, then a vdd ramp from zero
 set forced = 1
@@ -109,10 +115,11 @@ foreach case 0 1 2
   let pd_off = (v(xdut.xchannel.pd_bias_h) lt high) or (v(xdut.xchannel.pd_in_h) lt high) or (v(xdut.xchannel.pd_out_h) lt high)
   let trim_on = (v(xdut.xchannel.sign_h) gt low) or (v(xdut.xchannel.mag3_h) gt low) or (v(xdut.xchannel.mag2_h) gt low)
   let trim_on = trim_on or (v(xdut.xchannel.mag1_h) gt low) or (v(xdut.xchannel.mag0_h) gt low)
+  let trim_on = trim_on or (v(xdut.xchannel.alc_h) gt low) or (v(xdut.xchannel.sample_h) gt low)
   let wrong = absent_vddl and (not waiting) and (pd_off or trim_on)
   if vecmax(wrong) > 0
     set forced = 0
-    echo "case $case: a pd output was released or a trim output set with vddl below 0.8 V"
+    echo "case $case: a pd output was released, or a trim, alc or sample output set, with vddl below 0.8 V"
   end
 
   * time from the drop below 0.8 V until force rises

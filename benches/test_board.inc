@@ -25,6 +25,15 @@ ipd pdn vref dc {iin} ac {pdac}
 cpd pdn vref {cpd}
 rshunt pdn vref 100meg
 
+* ambient light, and the ambient loop's pins through 1 kOhm: each starts at
+* its 0 level and moves to its 1 level at its time (default: never)
+.param amb0=0 amb1=0 tamb=1 alc0=0 alc1=0 talc=1 smp0=0 smp1=0 tsmp=1
+iamb pdn vref pwl(0 {amb0} {tamb} {amb0} {tamb+10n} {amb1})
+valc alc_drive 0 pwl(0 {alc0*vddl} {talc} {alc0*vddl} {talc+2n} {alc1*vddl})
+ralc alc_drive alc_en 1k
+vsample sample_drive 0 pwl(0 {smp0*vddl} {tsmp} {smp0*vddl} {tsmp+2n} {smp1*vddl})
+rsample sample_drive sample 1k
+
 * sense probe, at rest but in the loop testbench
 vprobe ins pdn dc 0 ac {vac}
 iprobe 0 pdn dc 0 ac {iac}
