@@ -29,11 +29,11 @@ ren en_drive en 2k
 xdut vdd 0 vddl iref pd en nbias pbias pcas force bias
 
 * Load each line with the gate area that it drives in the channel: nbias
-* 256 um2 (input_stage 80, follower_p 16, follower_n 160), pbias 600.6 um2
-* (input_stage 90, follower_p 180, follower_n 108, trim_dac 222.6) and pcas
-* 20 um2 (the two cascodes of follower_n).
-xload_nbias 0 nbias 0 0 sg13_hv_nmos w=32u l=8u ng=4
-xload_pbias vdd pbias vdd vdd sg13_hv_pmos w=100.1u l=6u ng=11
+* 288 um2 (input_stage 80, follower_p 16, follower_n 160, ambient_loop 32),
+* pbias 608.6 um2 (input_stage 90, follower_p 180, follower_n 108, trim_dac
+* 222.6, ambient_loop 8) and pcas 20 um2 (the two cascodes of follower_n).
+xload_nbias 0 nbias 0 0 sg13_hv_nmos w=36u l=8u ng=4
+xload_pbias vdd pbias vdd vdd sg13_hv_pmos w=101.43u l=6u ng=11
 xload_pcas vdd pcas vdd vdd sg13_hv_pmos w=20u l=1u ng=4
 
 * top-level wires of the three lines, as in the top cell
