@@ -43,10 +43,12 @@ xsense_on sense track out vss sg13_hv_nmos w=1u l=0.5u           ; a few kOhm ag
 xsense_park sense track_b vload vss sg13_hv_nmos w=1u l=0.5u     ; matched to xsense_on
 
 * OTA, out on the diode side, so that out above vload raises the held gate
-xpair_sense mirror sense tail vss sg13_hv_nmos w=32u l=10u ng=4  ; area for 0.55 mV sigma of the pair
+xpair_sense mirror sense tail vss sg13_hv_nmos w=32u l=10u ng=4  ; area for 0.55 mV sigma of the pair, 0.61 mV with the mirror
 xpair_ref ota vload tail vss sg13_hv_nmos w=32u l=10u ng=4       ; matched to xpair_sense
-xmirror_diode mirror mirror vdd vdd sg13_hv_pmos w=3u l=10u      ; gm/ID 6 at 0.5 uA, a quarter of the pair's
-xmirror_out ota mirror vdd vdd sg13_hv_pmos w=3u l=10u           ; matched to xmirror_diode
+xmirror_diode mirror mirror mirror_top vdd sg13_hv_pmos w=3u l=10u  ; two in series, gm/ID 4 at 0.5 uA, a fifth of the pair's
+xmirror_diode_top mirror_top mirror vdd vdd sg13_hv_pmos w=3u l=10u  ; upper half of the diode
+xmirror_out ota mirror ota_top vdd sg13_hv_pmos w=3u l=10u           ; matched to xmirror_diode
+xmirror_out_top ota_top mirror vdd vdd sg13_hv_pmos w=3u l=10u       ; matched to xmirror_diode_top
 xtail_on tail source tail_top vss sg13_hv_nmos w=2u l=0.5u       ; drain-side switch, on with the source
 xtail tail_top nbias vss vss sg13_hv_nmos w=2u l=8u              ; one nbias unit
 
@@ -59,13 +61,15 @@ xpark ota late mirror vdd sg13_hv_pmos w=1u l=0.5u               ; 2.3 V of gate
 xhold_on hold track_b ota vdd sg13_hv_pmos w=0.6u l=0.4u         ; small, for its charge
 xhold_dummy hold track hold vdd sg13_hv_pmos w=0.3u l=0.4u       ; takes back the switch's channel charge
 
-* Hold capacitor, 4 pF to vdd, behind a resistor. While tracking, the
-* resistor's zero near 1.5 MHz gives the loop back the phase that the OTA's
+* Hold capacitor, 6 pF to vdd, behind a resistor. While tracking, the
+* resistor's zero near 1 MHz gives the loop back the phase that the OTA's
 * gate area costs at out.
 xzero hold store vss rppd w=0.5u l=51u b=0                       ; 26 kOhm
 xhold1 store vdd cap_cmim w=25.8u l=25.8u                        ; 1 pF unit
 xhold2 store vdd cap_cmim w=25.8u l=25.8u                        ; 1 pF unit
 xhold3 store vdd cap_cmim w=25.8u l=25.8u                        ; 1 pF unit
 xhold4 store vdd cap_cmim w=25.8u l=25.8u                        ; 1 pF unit
+xhold5 store vdd cap_cmim w=25.8u l=25.8u                        ; 1 pF unit
+xhold6 store vdd cap_cmim w=25.8u l=25.8u                        ; 1 pF unit
 
 .ends ambient_loop
