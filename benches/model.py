@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import loopgain  # noqa: E402
 import sutiva_model as model  # noqa: E402
 import trim  # noqa: E402
 
@@ -28,6 +30,14 @@ A1_FIT_BAND = 12
 NOISE_HZ = 100e3
 THD_HZ = 100e3
 THD_AMPLITUDE = 1e-6
+# ambient light in uA at the ambient loop's two levels, as the loop testbench runs them
+AMBIENT = (0, 10)
+# The OTA's and the source's poles and the sense's load at out are read near the loop's
+# crossover, and the hold node splits into its parts past the zero of Rz and Ch.
+LOOP_HZ = 1e6
+HOLD_HZ = 10 ** 6.5
+ACQUIRE_STEP = 5e-6
+ACQUIRE_TOLERANCE = 40e-9
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|could not find", re.I | re.M)
 
 # The blocks take the DC level of each gate line through a slow filter and a noiseless buffer,
@@ -375,6 +385,97 @@ def line_noise(runner, gains):
     return runner.table("gate_lines")
 
 
+def reading(frequency, values, hz):
+    """(frequency, value) at the point of a logarithmic sweep that lies at hz."""
+    frequency = np.real(np.asarray(frequency))
+    index = int(np.argmin(np.abs(np.log(frequency / hz))))
+    if abs(frequency[index] / hz - 1) > 0.02:
+        raise ValueError(f"the sweep has no point at {hz:g} Hz, the nearest is {frequency[index]:g} Hz")
+    return frequency[index], np.asarray(values)[index]
+
+
+def transconductance(value, name):
+    """The real part of a transconductance read where it must be flat and positive."""
+    if value.real <= 0 or abs(value.imag) > 0.05 * value.real:
+        raise ValueError(f"{name} reads {value:.4g} S, not a positive real value")
+    return value.real
+
+
+def slew_current(currents):
+    """The OTA's full output current from a sweep across its input, the smaller of its two signs."""
+    currents = np.real(np.asarray(currents))
+    if currents.size < 3 or not np.all(np.isfinite(currents)):
+        raise ValueError("the OTA's sweep holds too few points or no numbers")
+    source, sink = currents.max(), -currents.min()
+    if source <= 0 or sink <= 0:
+        raise ValueError(f"the OTA's output runs from {-sink:.4g} to {source:.4g} A, not through zero")
+    return min(source, sink)
+
+
+def ambient_runs(runner, vdd):
+    """Held levels, and the hold node, source and OTA of ambient_loop while tracking, at each ambient level."""
+    body = """
+.param ahold=0 aout=0 hold_at=2.5
+vin in 0 1.0
+vout out 0 dc 1.6 ac {aout}
+vvload vload 0 1.6
+vhold hold 0 dc {hold_at} ac {ahold}
+xdut vdd 0 in out vload hold nbias pbias en en en en ambient_loop"""
+    # levels of the held gate where the source carries the pedestal and the ambient current
+    control = [f"dc vhold 0.8 {vdd - 0.3:.3f} 2m", "set sweep = $curplot"]
+    for ambient in AMBIENT:
+        control += ["setplot $sweep", f"meas dc held_{ambient} when i(vin)={ambient}u",
+                    f"alterparam hold_at = $&held_{ambient}",
+                    "alterparam ahold = 1", "reset", "ac dec 10 10 10meg",
+                    "let admittance = -i(vhold)", "let source = -i(vin)",
+                    f"wrdata ambient_hold_{ambient} admittance source", "alterparam ahold = 0",
+                    "alterparam aout = 1", "reset", "ac dec 10 10 10meg",
+                    "let ota = i(vhold)", "let sense = -i(vout)",
+                    f"wrdata ambient_ota_{ambient} ota sense", "alterparam aout = 0",
+                    "reset", "dc vout 1.0 2.2 10m", f"wrdata ambient_slew_{ambient} i(vhold)"]
+    log = runner.block("ambient_loop", body, "\n".join(control))
+    held = figures(log, [f"held_{ambient}" for ambient in AMBIENT])
+
+    loops = {}
+    for ambient in AMBIENT:
+        hold, ota = runner.table(f"ambient_hold_{ambient}"), runner.table(f"ambient_ota_{ambient}")
+        frequency = np.real(hold["frequency"])
+        slew = runner.table(f"ambient_slew_{ambient}")
+        node, rz, ch = model.hold_network(*reading(frequency, hold["admittance"], GM_HZ),
+                                          *reading(frequency, hold["admittance"], HOLD_HZ))
+        loops[ambient] = model.AmbientLoop(
+            gm_ota=transconductance(reading(frequency, ota["ota"], GM_HZ)[1], "the OTA"),
+            ota_pole_hz=model.pole_from_phase(*reading(frequency, ota["ota"], LOOP_HZ)),
+            r_ota=1 / hold["admittance"][0].real,
+            gm_c=transconductance(reading(frequency, hold["source"], GM_HZ)[1], "the cancellation source"),
+            source_pole_hz=model.pole_from_phase(*reading(frequency, hold["source"], LOOP_HZ)),
+            ch=ch, rz=rz, c_node=node,
+            c_out=model.capacitance(*reading(frequency, ota["sense"], LOOP_HZ)),
+            slew_current=slew_current(slew["i(vhold)"]))
+    return held, loops
+
+
+def loop_deck(header, netlist, deck=ROOT / "benches/alc_loop.sp"):
+    """The loop testbench's deck, its cells taken from the netlist and its models and supply from the header."""
+    defined = {name.lower() for name in trim.SUBCIRCUIT.findall(Path(netlist).read_text())}
+    title, _, rest = trim.written_in(deck, defined).partition("\n")
+    rest, dropped = re.subn(r"(?im)^[ \t]*(\.lib\s.*|\.param\s+vdd\s*=.*)$", "", rest)
+    if dropped == 0:
+        raise ValueError(f"{deck.name} sets no corner of its own, so it is not the loop testbench")
+    return f'{title}\n.include "{header}"\n.include "{netlist}"\n{rest}'
+
+
+def loop_runs(runner):
+    """Unity-gain frequency and phase margin of the transistors' ambient loop at each ambient level."""
+    runner.run("ambient_loop_gain", loop_deck(runner.header, runner.netlist))
+    found = {}
+    for ambient in AMBIENT:
+        frequency, ratio = loopgain.read_case(runner.folder / f"loop_ambient_{ambient}")
+        margin, unity = loopgain.phase_margin(frequency, ratio)
+        found[ambient] = unity, margin
+    return found
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -386,12 +487,14 @@ def main():
     # whole channel
     levels, current, output, load, channel_ac = channel_runs(runner)
     gain, rload, untrimmed = dc_parameters(current, output, load)
+    transistor_loops = loop_runs(runner)
 
     # blocks
     dac_sink, c_dac = dac_runs(runner, vdd)
     stage = input_runs(runner, levels["level_d"])
     follower_p = follower_p_runs(runner, levels["level_n"], stage["c_d_port"] + wires["d"])
     follower_n = follower_n_runs(runner, follower_p["c_n_port"] + wires["n"], wires["out"], rload)
+    held, loops = ambient_runs(runner, vdd)
 
     gains = {line: sum(block["lines"].get(line, 0.0) for block in (stage, follower_p, follower_n))
              for line in LINES}
@@ -426,7 +529,8 @@ def main():
     (folder / "model_params.json").write_text(json.dumps(
         {"channel": channel.to_json(), "untrimmed_offset": untrimmed,
          "dac_sink": {str(code): value for code, value in dac_sink.items()},
-         "curve": {"current": current.tolist(), "output": output.tolist()}}, indent=1))
+         "curve": {"current": current.tolist(), "output": output.tolist()},
+         "ambient_loop": {str(ambient): asdict(loop) for ambient, loop in loops.items()}}, indent=1))
     print(f"gm12_us = {stage['gm12'] * 1e6:.3f}")
     print(f"a1_dc_db = {20 * math.log10(a1_dc):.2f}")
     print(f"a1_unity_mhz = {a1_unity / 1e6:.3f}")
@@ -448,6 +552,33 @@ def main():
     print(f"model_offset_code0_na = {offsets[0] * 1e9:.3f}")
     print(f"trim_residual_na = {residual * 1e9:.3f}")
     print(f"thd_pct = {distortion:.5f}")
+
+    # ambient loop
+    for ambient, loop in loops.items():
+        print(f"alc_held_{ambient}_v = {held[f'held_{ambient}']:.4f}")
+        print(f"alc_gm_ota_{ambient}_us = {loop.gm_ota * 1e6:.3f}")
+        print(f"alc_ota_pole_{ambient}_mhz = {loop.ota_pole_hz / 1e6:.3f}")
+        print(f"alc_r_ota_{ambient}_mohm = {loop.r_ota / 1e6:.1f}")
+        print(f"alc_gm_c_{ambient}_us = {loop.gm_c * 1e6:.3f}")
+        print(f"alc_source_pole_{ambient}_mhz = {loop.source_pole_hz / 1e6:.2f}")
+        print(f"alc_ch_{ambient}_pf = {loop.ch * 1e12:.4f}")
+        print(f"alc_rz_{ambient}_kohm = {loop.rz / 1e3:.3f}")
+        print(f"alc_c_node_{ambient}_pf = {loop.c_node * 1e12:.4f}")
+        print(f"alc_c_out_{ambient}_pf = {loop.c_out * 1e12:.4f}")
+        print(f"alc_slew_{ambient}_ua = {loop.slew_current * 1e6:.4f}")
+    for ambient, loop in loops.items():
+        model_fu = model.unity_gain_frequency(loop, channel)
+        transistor_fu, transistor_pm = transistor_loops[ambient]
+        slewing, linear = model.acquisition_time(loop, channel, ACQUIRE_STEP, ACQUIRE_TOLERANCE)
+        print(f"model_fu_{ambient}_mhz = {model_fu / 1e6:.4f}")
+        print(f"loop_fu_{ambient}_mhz = {transistor_fu / 1e6:.4f}")
+        print(f"alc_fu_err_pct = {model.error_pct(model_fu, transistor_fu):.3f}")
+        print(f"model_pm_{ambient}_deg = {model.phase_margin(loop, channel):.2f}")
+        print(f"loop_pm_{ambient}_deg = {transistor_pm:.2f}")
+        print(f"alc_acquire_{ambient}_us = {(slewing + linear) * 1e6:.3f}")
+        print(f"alc_acquire_slewing_{ambient}_us = {slewing * 1e6:.3f}")
+        print(f"alc_acquire_linear_{ambient}_us = {linear * 1e6:.3f}")
+        print(f"alc_sampled_error_{ambient}_na = {model.sampled_error(loop, channel, ambient * 1e-6) * 1e9:.3f}")
     return 0
 
 

@@ -2,11 +2,12 @@
 
 import cmath
 import math
-from dataclasses import dataclass, field, asdict
+from dataclasses import dataclass, field, asdict, replace
 
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
 KELVIN = 273.15
 TRIM_FULL_SCALE = 15
 TRIM_STEP = 40e-9
@@ -295,3 +296,128 @@ def thd(curve_input, curve_output, bias, amplitude, frequency, channel, order=3,
     response = np.abs(response) / abs(transimpedance([frequency * 1e-3], channel)[0])
     lines = np.abs(spectrum[1:harmonics + 1]) * response
     return math.sqrt(np.sum(lines[1:] ** 2)) / lines[0] * 100
+
+
+# Ambient loop
+
+@dataclass
+class AmbientLoop:
+    """Parameters of the ambient loop at one held current, from small-signal runs of ambient_loop."""
+
+    gm_ota: float                # OTA from sense to its output current at low frequency, S
+    ota_pole_hz: float           # the OTA's own pole, from its phase near the loop's crossover
+    r_ota: float                 # resistance at the hold node, the OTA's output first, Ohm
+    gm_c: float                  # cancellation source's transconductance at the held current, S
+    source_pole_hz: float        # the source's pole, from its phase near the loop's crossover
+    ch: float                    # hold capacitor, F
+    rz: float                    # resistor in series with Ch, Ohm
+    c_node: float                # capacitance at the hold node ahead of Rz, the source's gate first, F
+    c_out: float                 # capacitance that the OTA's sense adds at out while tracking, F
+    slew_current: float          # the OTA's output current at full input difference, the smaller sign, A
+
+    def __post_init__(self):
+        for name, value in asdict(self).items():
+            may_vanish = name in ("rz", "c_node", "c_out")
+            if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                    or value < 0 or (value == 0 and not may_vanish)):
+                raise ValueError(f"the ambient loop's {name} is {value!r}, not a finite positive number")
+
+
+def hold_impedance(s, loop):
+    """Zh = 1 / (1/Rota + s Cnode + 1/(Rz + 1/(s Ch)))"""
+    return 1 / (1 / loop.r_ota + s * loop.c_node + 1 / (loop.rz + 1 / (s * loop.ch)))
+
+
+def tracking_channel(channel, loop):
+    """The channel as the loop sees it, with the OTA's sense at out"""
+    return replace(channel, cout=channel.cout + loop.c_out)
+
+
+def loop_gain(frequency, loop, channel):
+    """T(s) = gm_ota(s) Zh(s) gm_c(s) Zt(s), positive at DC for negative feedback"""
+    frequency = np.asarray(frequency, float)
+    s = 2j * math.pi * frequency
+    ota = loop.gm_ota / (1 + s / (2 * math.pi * loop.ota_pole_hz))
+    source = loop.gm_c / (1 + s / (2 * math.pi * loop.source_pole_hz))
+    return ota * hold_impedance(s, loop) * source * transimpedance(frequency, tracking_channel(channel, loop))
+
+
+def unity_gain_frequency(loop, channel, start=1.0, stop=1e9, points=2000):
+    """f_u, where |T| first falls through one"""
+    frequency = np.logspace(math.log10(start), math.log10(stop), points)
+    magnitude = np.abs(loop_gain(frequency, loop, channel))
+    if magnitude[0] <= 1:
+        raise ValueError(f"the ambient loop's gain is {magnitude[0]:.3g} at {start:g} Hz, not above one")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise ValueError(f"the ambient loop's gain is still {magnitude[-1]:.3g} at {stop:g} Hz")
+    index = below[0]
+    low, high = np.log(magnitude[index - 1:index + 1])
+    logs = np.log(frequency[index - 1:index + 1])
+    return math.exp(logs[0] + low / (low - high) * (logs[1] - logs[0]))
+
+
+def phase_margin(loop, channel):
+    """PM = 180 deg + the phase of T at f_u"""
+    unity = unity_gain_frequency(loop, channel)
+    frequency = np.logspace(0, math.log10(unity), 500)
+    phase = np.unwrap(np.angle(loop_gain(frequency, loop, channel)))
+    return 180 + math.degrees(phase[-1])
+
+
+def acquisition_time(loop, channel, step=5e-6, tolerance=40e-9):
+    """(slewing, linear) parts of the time to acquire a step of ambient current to within the tolerance.
+
+    The OTA slews the held gate at its full current until the error falls within its linear range,
+    I_slew / (gm_ota Ai Rload), and the rest settles as one pole at f_u.
+    """
+    dc_gain = loop.gm_ota * loop.r_ota * loop.gm_c * channel.current_gain * channel.rload
+    if step / dc_gain >= tolerance:
+        raise ValueError(f"a loop gain of {dc_gain:.3g} at DC leaves {step / dc_gain:.3g} A of a {step:g} A step")
+    linear_range = loop.slew_current / (loop.gm_ota * channel.current_gain * channel.rload)
+    slewed = max(0.0, step - linear_range)
+    slewing = (loop.ch + loop.c_node) * slewed / (loop.gm_c * loop.slew_current)
+    remaining = min(step, linear_range)
+    linear = max(0.0, math.log(remaining / tolerance)) / (2 * math.pi * unity_gain_frequency(loop, channel))
+    return slewing, linear
+
+
+def sampled_error(loop, channel, ambient, per_decade=100):
+    """rms error of the held current: (Sin + 2 q I) over |T / (1 + T)|^2, plus kT/C of the hold node times gm_c^2"""
+    grid = np.asarray(channel.noise["frequency"], float)
+    unity = unity_gain_frequency(loop, channel)
+    if not (grid[0] <= unity / 100 and grid[-1] >= 5 * unity) or not math.isfinite(ambient) or ambient < 0:
+        raise ValueError(f"the noise from {grid[0]:g} to {grid[-1]:g} Hz with {ambient:g} A of ambient light "
+                         f"does not cover a loop of {unity:g} Hz")
+    decades = math.log10(grid[-1] / grid[0])
+    frequency = np.logspace(math.log10(grid[0]), math.log10(grid[-1]), int(decades * per_decade) + 1)
+    gain = loop_gain(frequency, loop, channel)
+    density = input_noise(frequency, channel) ** 2 + 2 * ELECTRON * ambient
+    # integrate over log frequency, where the grid is even
+    band = np.trapezoid(density * np.abs(gain / (1 + gain)) ** 2 * frequency, np.log(frequency))
+    held = BOLTZMANN * (channel.temp + KELVIN) / (loop.ch + loop.c_node) * loop.gm_c ** 2
+    return math.sqrt(band + held)
+
+
+def hold_network(low_hz, low_admittance, high_hz, high_admittance, steps=200):
+    """(Cnode, Rz, Ch) of a hold node whose admittance is s Cnode + 1/(Rz + 1/(s Ch)).
+
+    The low frequency, far below the zero of Rz and Ch, gives Cnode + Ch. At the high one, past
+    that zero, Cnode is the capacitance whose removal leaves Rz in series with the rest.
+    """
+    total = capacitance(low_hz, low_admittance)
+    omega = 2 * math.pi * high_hz
+
+    def excess(node):
+        rest = high_admittance - 1j * omega * node
+        return abs(rest) ** 2 / (omega * rest.imag) + node - total
+
+    low, high = 0.0, high_admittance.imag / omega
+    if not (total > 0 and high > 0 and high_admittance.real > 0) or excess(low) >= 0:
+        raise ValueError(f"a hold node of {low_admittance:.4g} S at {low_hz:g} Hz and {high_admittance:.4g} S "
+                         f"at {high_hz:g} Hz is no capacitance behind a resistor")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    node = (low + high) / 2
+    return node, (1 / (high_admittance - 1j * omega * node)).real, total - node

@@ -238,3 +238,158 @@ def test_wire_loads_read_from_their_parameters():
         bench.wire_loads(cases / "wire_loads_garbled.spice")
     with pytest.raises(ValueError, match="no wire load on out"):
         bench.wire_loads(cases / "wire_loads_short.spice")
+
+
+# Ambient loop
+
+def ambient(**changes):
+    """An ambient loop with an ideal OTA and source, no zero and no load at out, unless changed."""
+    base = model.AmbientLoop(gm_ota=10e-6, ota_pole_hz=1e15, r_ota=1e15, gm_c=20e-6, source_pole_hz=1e15,
+                             ch=4e-12, rz=0.0, c_node=0.0, c_out=0.0, slew_current=1.0)
+    return replace(base, **changes)
+
+
+def flat_noise(density=0.0):
+    """Noise runs in which only the input stage's own density is left, flat from 1 Hz to 1 GHz."""
+    return {"frequency": [1.0, 1e9], "input_stage_sq": [density ** 2 or 1e-60] * 2, "input_stage_c2": [0, 0],
+            "follower_p": [0, 0], "follower_n": [0, 0], "gate_lines": [0, 0]}
+
+
+def integrator_unity(loop, rload=1e5):
+    return loop.gm_ota * rload * loop.gm_c / (2 * math.pi * (loop.ch + loop.c_node))
+
+
+def test_unity_gain_of_a_pure_integrator():
+    print("checking f_u of the ambient loop as an integrator, gm_ota Rload gm_c / (2 pi Ch)")
+    flat = channel(gm12=1.0)
+    loop = ambient()
+    assert model.unity_gain_frequency(loop, flat) == pytest.approx(integrator_unity(loop), rel=1e-3)
+    assert model.unity_gain_frequency(ambient(gm_c=40e-6), flat) == pytest.approx(2 * integrator_unity(loop), rel=1e-3)
+    assert model.phase_margin(loop, flat) == pytest.approx(90, abs=0.1)
+    dc = model.loop_gain([1e-4], ambient(r_ota=1e8), flat)[0]
+    assert dc.real == pytest.approx(10e-6 * 1e8 * 20e-6 * 1e5, rel=1e-3) and abs(dc.imag) < 1e-3 * dc.real
+
+
+def test_zero_of_rz_gives_phase_lead():
+    print("checking the lead of the zero, PM = 90 + atan(w_u Rz Ch)")
+    flat = channel(gm12=1.0)
+    loop = ambient(rz=26e3)
+    gain = loop.gm_ota * 1e5 * loop.gm_c
+    omega = gain / (loop.ch * math.sqrt(1 - (gain * loop.rz) ** 2))
+    assert model.unity_gain_frequency(loop, flat) == pytest.approx(omega / (2 * math.pi), rel=1e-3)
+    assert model.phase_margin(loop, flat) == pytest.approx(90 + math.degrees(math.atan(omega * loop.rz * loop.ch)), abs=0.1)
+
+
+def test_poles_of_the_ota_source_and_out_take_phase():
+    print("checking the lag of the OTA's and the source's poles and of the sense at out")
+    flat = channel(gm12=1.0)
+    for loop in (ambient(ota_pole_hz=1e6), ambient(source_pole_hz=1e6), ambient(c_out=1 / (2 * math.pi * 1e5 * 1e6))):
+        unity = model.unity_gain_frequency(loop, flat)
+        assert abs(model.loop_gain([unity], loop, flat)[0]) == pytest.approx(1, rel=1e-3)
+        assert model.phase_margin(loop, flat) == pytest.approx(90 - math.degrees(math.atan(unity / 1e6)), abs=0.1)
+    both = ambient(ota_pole_hz=1e6, source_pole_hz=1e6)
+    unity = model.unity_gain_frequency(both, flat)
+    assert model.phase_margin(both, flat) == pytest.approx(90 - 2 * math.degrees(math.atan(unity / 1e6)), abs=0.1)
+
+
+def test_ambient_loop_refuses_garbled_parameters():
+    for change in ({"gm_c": 0.0}, {"gm_ota": -10e-6}, {"ch": float("nan")}, {"rz": "26k"}, {"c_node": -1e-15}):
+        with pytest.raises(ValueError):
+            ambient(**change)
+    with pytest.raises(TypeError):
+        model.AmbientLoop(gm_ota=10e-6, ota_pole_hz=1e7, r_ota=1e8, gm_c=20e-6, source_pole_hz=1e7, ch=4e-12, rz=26e3,
+                          c_node=0.5e-12, c_out=0.5e-12)
+    with pytest.raises(ValueError, match="not above one"):
+        model.unity_gain_frequency(ambient(r_ota=1e3), channel(gm12=1.0))
+
+
+def test_acquisition_linear_and_slewed():
+    print("checking the acquisition of a 5 uA step to 40 nA")
+    flat = channel(gm12=1.0)
+    loop = ambient()
+    unity = 2 * math.pi * integrator_unity(loop)
+    slewing, linear = model.acquisition_time(loop, flat, 5e-6, 40e-9)
+    assert slewing == 0 and linear == pytest.approx(math.log(125) / unity, rel=1e-3)
+    # 1 uA of slewing current leaves the linear range at 1 uA of error: 4 uA slewed, then 1 uA settled
+    slow = ambient(slew_current=1e-6, c_node=1e-12)
+    slewing, linear = model.acquisition_time(slow, flat, 5e-6, 40e-9)
+    assert slewing == pytest.approx(5e-12 * 4e-6 / (20e-6 * 1e-6), rel=1e-6)
+    assert linear == pytest.approx(math.log(25) / (2 * math.pi * integrator_unity(slow)), rel=1e-3)
+    with pytest.raises(ValueError, match="loop gain of"):
+        model.acquisition_time(ambient(r_ota=1e6), flat, 5e-6, 40e-9)
+
+
+def test_sampled_error_over_the_noise_bandwidth():
+    print("checking the sampled error against (S + 2 q I) pi/2 f_u + kT/C gm_c^2")
+    temperature = 300.15
+    load = 4 * model.BOLTZMANN * temperature / 1e5
+    cases = ((ambient(), 4e-12, 10e-6), (ambient(gm_ota=0.1e-6, c_node=1e-12), 1e-13, 0.0))
+    for loop, density, light in cases:
+        flat = channel(gm12=1.0, noise=flat_noise(density))
+        band = (density ** 2 + load + 2 * model.ELECTRON * light) * math.pi / 2 * integrator_unity(loop)
+        held = model.BOLTZMANN * temperature / (loop.ch + loop.c_node) * loop.gm_c ** 2
+        assert model.sampled_error(loop, flat, light) == pytest.approx(math.sqrt(band + held), rel=1e-2)
+    flat = channel(gm12=1.0, noise=flat_noise(4e-12))
+    with pytest.raises(ValueError):
+        model.sampled_error(ambient(), flat, -1e-6)
+    with pytest.raises(ValueError):
+        model.sampled_error(ambient(), flat, float("nan"))
+    short = flat_noise(4e-12)
+    short["frequency"] = [1.0, 1e6]
+    with pytest.raises(ValueError, match="does not cover"):
+        model.sampled_error(ambient(), channel(gm12=1.0, noise=short), 0.0)
+
+
+def test_hold_network_from_two_frequencies():
+    print("splitting the hold node into Cnode, Rz and Ch")
+    node, rz, ch = 0.55e-12, 26e3, 4e-12
+
+    def admittance(hz):
+        s = 2j * math.pi * hz
+        return s * node + 1 / (rz + 1 / (s * ch))
+
+    found = model.hold_network(10e3, admittance(10e3), 3.16e6, admittance(3.16e6))
+    assert found[0] == pytest.approx(node, rel=2e-3)
+    assert found[1] == pytest.approx(rz, rel=2e-3)
+    assert found[2] == pytest.approx(ch, rel=2e-3)
+    with pytest.raises(ValueError):
+        model.hold_network(10e3, admittance(10e3), 3.16e6, 2j * math.pi * 3.16e6 * (node + ch))
+    with pytest.raises(ValueError):
+        model.hold_network(10e3, 1 / 26e3 + 0j, 3.16e6, admittance(3.16e6))
+
+
+def test_slew_current_takes_the_smaller_sign():
+    print("checking the OTA's slewing current")
+    assert bench.slew_current([-1e-6, 0, 0.8e-6]) == pytest.approx(0.8e-6)
+    assert bench.slew_current([-0.8e-6, 0, 1e-6]) == pytest.approx(0.8e-6)
+    with pytest.raises(ValueError):
+        bench.slew_current([0.1e-6, 0.5e-6, 1e-6])
+    with pytest.raises(ValueError):
+        bench.slew_current([-1e-6, float("nan"), 1e-6])
+
+
+def test_readings_of_a_sweep():
+    frequency = 10 ** np.arange(1, 7.01, 0.1)
+    values = frequency * (1 + 0.01j)
+    hz, value = bench.reading(frequency, values, 10 ** 6.5)
+    assert hz == pytest.approx(10 ** 6.5) and value == pytest.approx(10 ** 6.5 * (1 + 0.01j))
+    with pytest.raises(ValueError, match="no point"):
+        bench.reading(frequency, values, 1.1e6)
+    assert bench.transconductance(10e-6 - 0.1e-6j, "the OTA") == pytest.approx(10e-6)
+    with pytest.raises(ValueError):
+        bench.transconductance(-10e-6 + 0j, "the OTA")
+    with pytest.raises(ValueError):
+        bench.transconductance(10e-6 - 2e-6j, "the OTA")
+
+
+def test_loop_deck_takes_the_run_corner():
+    print("writing the loop testbench's deck for the run's corner")
+    cases = Path(__file__).resolve().parent / "cases"
+    text = bench.loop_deck("/run/header.spice", cases / "trim_cells.spice")
+    assert text.startswith("Sutiva ambient loop gain by Tian's method\n")
+    assert '.include "/run/header.spice"' in text and "trim_cells.spice" in text
+    assert ".subckt sutiva_wired_open" in text
+    assert "foreach ambient " + " ".join(str(level) for level in bench.AMBIENT) in text
+    assert not any(line.lstrip().lower().startswith((".lib", ".param vdd=")) for line in text.split("\n"))
+    with pytest.raises(ValueError, match="no corner"):
+        bench.loop_deck("/run/header.spice", cases / "trim_cells.spice", cases / "loop_deck_plain.sp")
