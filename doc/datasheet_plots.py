@@ -40,7 +40,7 @@ TT_LOGIC = 1.2
 NOISE_COLUMNS = ("frequency", "inoise_spectrum")
 NOISE_FILES = (("0 pF", "noise_0pf.dat"), ("2 pF", "noise_2pf.dat"))
 NOISE_BAND = (100.0, 10e6)
-DRAWN_CELLS = ("input_stage", "trim_dac", "follower_p", "follower_n", "bias", "level_shifter")
+DRAWN_CELLS = ("input_stage", "trim_dac", "follower_p", "follower_n", "bias", "level_shifter", "ambient_loop")
 PHOTODIODES = (0, 0.5e-12, 1e-12, 1.5e-12, 2e-12)
 MODEL_PHOTODIODE = 2e-12
 DATASHEET = "doc/datasheet.md"
@@ -67,6 +67,26 @@ CHARACTERISTICS = (
     ("model_bandwidth", "Model bandwidth error", "1 uA, 2 pF", MODEL),
     ("model_thd", "THD", "1 uA, 100 kHz", MODEL),
     ("model_trim_residual", "Offset left by the trim procedure", "over the trim range", MODEL),
+)
+AMBIENT = (
+    ("alc_residual", "Residual after 100 us of holding", "0, 1, 5 and 10 uA of ambient light", EXTRACTED),
+    ("alc_residual_spread", "Residual, one sigma", "5 uA, 12 mismatch samples, tt and ff_hot", EXTRACTED),
+    ("alc_acquire", "Acquisition of a 1 to 6 uA step", "to within 40 nA, tracking", EXTRACTED),
+    ("alc_first_acquire", "First acquisition", "10 uA, hold capacitor empty, to within 40 nA", EXTRACTED),
+    ("alc_loop_margin", "Phase margin of the ambient loop", "0 and 10 uA, 2 pF, tracking", EXTRACTED),
+    ("alc_gain", "Current gain with light held", "0 to 2 uA signal, 5 uA held", EXTRACTED),
+    ("alc_noise", "Input-referred noise with light held", "100 kHz, 2 pF, 10 uA held, shot noise of the light not counted", EXTRACTED),
+    ("alc_sampled_error", "Sampled error of the held current, rms", "10 uA, estimate from .noise, tt and ss_hot", EXTRACTED),
+    ("alc_wake", "Wake-up with light held, enable to output within 1%", "5 uA held, 1 uA signal, with the sequencer", EXTRACTED),
+    ("alc_power", "Power with light held", "10 uA, tt", EXTRACTED),
+    ("alc_model_fu", "Model error of the loop's unity-gain frequency", "0 and 10 uA", MODEL),
+)
+TIMING = (
+    ("enable", ((0, 0), (1, 1), (33, 0))),
+    ("valid", ((0, 0), (5, 1), (33, 0))),
+    ("alc_en", ((0, 1),)),
+    ("sample", ((0, 0), (5, 1), (15, 0))),
+    ("LED", ((0, 0), (17, 1), (29, 0))),
 )
 # Reference paper, Table 2: its FOM column agrees with eq. 10 only with the power in watts
 PAPER = {"bandwidth_hz": 9.6e6, "gain_dbohm": 99.9, "photodiode_pf": 2, "noise_pa": 8.52, "power_mw": 0.0936, "fom": 7.6e11}
@@ -180,6 +200,32 @@ def finish(figure, source, out):
     print(f"datasheet: wrote {shown(out)}")
 
 
+def plot_alc_timing(root, plots):
+    """The pins of one PPG frame with the ambient loop, drawn from its sequence and not simulated."""
+    figure, axis = new_figure()
+    ends = 36
+    for index, (pin, edges) in enumerate(TIMING):
+        times = [moment for moment, _ in edges] + [ends]
+        levels = [level for _, level in edges]
+        base = 1.5 * (len(TIMING) - index)
+        axis.step(times, [base + 0.8 * level for level in levels] + [base + 0.8 * levels[-1]], where="post", linewidth=1)
+        axis.text(-0.5, base + 0.3, pin, ha="right", fontsize=7)
+    for moment, label in ((1, "wake"), (5, "ambient phase:\ntrack"), (15, "hold"), (17, "LED phase:\nsample out"), (33, "power-down")):
+        axis.text(moment, 0.55, label, fontsize=6, va="top")
+    axis.set_xlim(-6, ends)
+    axis.set_ylim(-0.6, 1.5 * len(TIMING) + 1.2)
+    axis.set_yticks([])
+    axis.set_xlabel("time (us), for example", fontsize=8)
+    axis.set_title("One frame with the ambient loop", fontsize=9)
+    axis.tick_params(labelsize=7)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.text(0.01, 0.01, f"{SCRIPT}, drawn from the sequence in the datasheet, not simulated", fontsize=5, color="0.4")
+    out = Path(plots) / "alc_timing.png"
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+    print(f"datasheet: wrote {shown(out)}")
+
+
 def plot_pulse(root, plots):
     """Pulse response at every corner found."""
     runs = read_pulses(root)
@@ -282,7 +328,10 @@ def finish_layout(figure, drawing, cells, made_by, out, legend_height):
 def plot_layout(root, plots):
     """The drawn cells as sign-off extracted them."""
     drawing = layout_drawing()
-    figure, axes = plt.subplots(3, 2, figsize=(SIZE[0], SIZE[1] * 1.6))
+    rows = math.ceil(len(DRAWN_CELLS) / 2)
+    figure, axes = plt.subplots(rows, 2, figsize=(SIZE[0], SIZE[1] * 0.55 * rows))
+    for axis in axes.flat[len(DRAWN_CELLS):]:
+        axis.set_axis_off()
     for axis, cell in zip(axes.flat, DRAWN_CELLS):
         path = Path(root) / "cells" / cell / "flat.gds"
         if not path.is_file():
@@ -398,11 +447,21 @@ def power_of_ten(value):
 
 
 def characteristics_table(values, run):
-    lines = [f"From {run}. The source column says what was simulated: the extracted layouts of the six "
+    lines = [f"From {run}. The source column says what was simulated: the extracted layouts of the seven "
              "leaf cells, joined by the wire loads between blocks that the macro's extraction gives, or the "
              "Python model fitted to those blocks.", "",
              "| Parameter | Conditions | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
     for row, parameter, conditions, source in CHARACTERISTICS:
+        least, typical, greatest, unit = spread(values, row)
+        lines.append(f"| {parameter} | {conditions} | {number(least)} | {number(typical)} | {number(greatest)} | {unit} | {source} |")
+    return lines
+
+
+def ambient_table(values, run):
+    lines = [f"From {run}, at the five corners unless the conditions name fewer. The source column says what "
+             "was simulated, as in the characteristics above.", "",
+             "| Parameter | Conditions | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
+    for row, parameter, conditions, source in AMBIENT:
         least, typical, greatest, unit = spread(values, row)
         lines.append(f"| {parameter} | {conditions} | {number(least)} | {number(typical)} | {number(greatest)} | {unit} | {source} |")
     return lines
@@ -488,7 +547,8 @@ def write_tables(root, datasheet):
     run = f"the sign-off run of {stamp} (`{COMMAND}`, as .ci/run runs it)"
     text = Path(datasheet).read_text()
     for name, lines in (("characteristics", characteristics_table(values, run)), ("pulse", pulse_table(values, run)),
-                        ("trim", trim_table(root)), ("merit", merit_table(values, run)), ("macro", macro_table(root))):
+                        ("trim", trim_table(root)), ("merit", merit_table(values, run)), ("macro", macro_table(root)),
+                        ("ambient", ambient_table(values, run))):
         text = fill(text, name, lines)
     Path(datasheet).write_text(text)
     print(f"datasheet: wrote the tables of {shown(datasheet)}")
@@ -503,6 +563,7 @@ PLOTS = (
     ("macro", plot_macro),
     ("transimpedance", plot_transimpedance),
     ("a1_sweep", plot_a1_sweep),
+    ("alc_timing", plot_alc_timing),
 )
 
 
