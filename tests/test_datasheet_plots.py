@@ -143,14 +143,16 @@ def test_plots_are_drawn_at_their_size(tmp_path):
     write_pulse(run, "tt", 0.1)
     write_trim(run, "tt_temp_27.0_vdd_3.3_sample_1", -63.0, 4.0)
     write_trim(run, "tt_temp_27.0_vdd_3.3_sample_2", 72.0, 8.0)
-    for cell, width in zip(datasheet.DRAWN_CELLS, (98, 55, 44, 32, 40, 20)):
+    for cell, width in zip(datasheet.DRAWN_CELLS, (98, 55, 44, 32, 40, 20, 70)):
         write_cell(run, cell, width)
     plots = tmp_path / "plots"
     plots.mkdir()
     datasheet.plot_pulse(run, plots)
     datasheet.plot_offset(run, plots)
     datasheet.plot_layout(run, plots)
-    for name, size in (("pulse.png", (300, 500)), ("offset.png", (300, 500)), ("layout.png", (480, 500))):
+    datasheet.plot_alc_timing(run, plots)
+    for name, size in (("pulse.png", (300, 500)), ("offset.png", (300, 500)), ("layout.png", (660, 500)),
+                       ("alc_timing.png", (300, 500))):
         image = matplotlib.image.imread(plots / name)
         assert image.shape[:2] == size
 
@@ -301,3 +303,23 @@ def test_macro_table_without_its_row_fails(tmp_path):
         datasheet.macro_table(run)
     with pytest.raises(FileNotFoundError):
         datasheet.macro_table(tmp_path / "nothing" / "sutiva")
+
+
+def test_ambient_table_takes_each_rows_spread():
+    print("checking the ambient table on rows with unequal values in both orders")
+    values = [(row, "tt", 1.0, "u") for row, *_ in datasheet.AMBIENT]
+    values += [("alc_residual", "ss_cold", 30.0, "nA"), ("alc_residual", "ff_hot", -2.0, "nA"),
+               ("alc_acquire", "ff_hot", 4.0, "us"), ("alc_acquire", "ss_cold", 0.5, "us")]
+    lines = datasheet.ambient_table(values, "a run")
+    residual = next(line for line in lines if line.startswith("| Residual after"))
+    acquire = next(line for line in lines if line.startswith("| Acquisition"))
+    assert "| -2 | 1 | 30 |" in residual
+    assert "| 0.5 | 1 | 4 |" in acquire
+    assert len([line for line in lines if line.startswith("| ") and "---" not in line]) == len(datasheet.AMBIENT) + 1
+
+
+def test_ambient_table_fails_on_a_missing_row():
+    print("checking that the ambient table refuses a run without one of its rows")
+    values = [(row, "tt", 1.0, "u") for row, *_ in datasheet.AMBIENT[1:]]
+    with pytest.raises(ValueError):
+        datasheet.ambient_table(values, "a run")
