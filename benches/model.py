@@ -32,9 +32,10 @@ THD_HZ = 100e3
 THD_AMPLITUDE = 1e-6
 # ambient light in uA at the ambient loop's two levels, as the loop testbench runs them
 AMBIENT = (0, 10)
-# The OTA's and the source's poles and the sense's load at out are read near the loop's
-# crossover, and the hold node splits into its parts past the zero of Rz and Ch.
+# The source's pole and the sense's load at out are read near the loop's crossover, the OTA
+# is fitted across it, and the hold node splits into its parts past the zero of Rz and Ch.
 LOOP_HZ = 1e6
+OTA_FIT_HZ = (0.3e6, 3e6)
 HOLD_HZ = 10 ** 6.5
 ACQUIRE_STEP = 5e-6
 ACQUIRE_TOLERANCE = 40e-9
@@ -443,9 +444,10 @@ xdut vdd 0 in out vload hold nbias pbias en en en en ambient_loop"""
         slew = runner.table(f"ambient_slew_{ambient}")
         node, rz, ch = model.hold_network(*reading(frequency, hold["admittance"], GM_HZ),
                                           *reading(frequency, hold["admittance"], HOLD_HZ))
+        gm_ota = transconductance(reading(frequency, ota["ota"], GM_HZ)[1], "the OTA")
+        mirror_pole, pair_pole = model.fit_ota(frequency, ota["ota"], gm_ota, *OTA_FIT_HZ)
         loops[ambient] = model.AmbientLoop(
-            gm_ota=transconductance(reading(frequency, ota["ota"], GM_HZ)[1], "the OTA"),
-            ota_pole_hz=model.pole_from_phase(*reading(frequency, ota["ota"], LOOP_HZ)),
+            gm_ota=gm_ota, mirror_pole_hz=mirror_pole, pair_pole_hz=pair_pole,
             r_ota=1 / hold["admittance"][0].real,
             gm_c=transconductance(reading(frequency, hold["source"], GM_HZ)[1], "the cancellation source"),
             source_pole_hz=model.pole_from_phase(*reading(frequency, hold["source"], LOOP_HZ)),
@@ -557,7 +559,8 @@ def main():
     for ambient, loop in loops.items():
         print(f"alc_held_{ambient}_v = {held[f'held_{ambient}']:.4f}")
         print(f"alc_gm_ota_{ambient}_us = {loop.gm_ota * 1e6:.3f}")
-        print(f"alc_ota_pole_{ambient}_mhz = {loop.ota_pole_hz / 1e6:.3f}")
+        print(f"alc_mirror_pole_{ambient}_mhz = {loop.mirror_pole_hz / 1e6:.3f}")
+        print(f"alc_pair_pole_{ambient}_mhz = {loop.pair_pole_hz / 1e6:.3f}")
         print(f"alc_r_ota_{ambient}_mohm = {loop.r_ota / 1e6:.1f}")
         print(f"alc_gm_c_{ambient}_us = {loop.gm_c * 1e6:.3f}")
         print(f"alc_source_pole_{ambient}_mhz = {loop.source_pole_hz / 1e6:.2f}")

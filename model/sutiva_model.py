@@ -193,6 +193,30 @@ def pole_from_phase(frequency, transfer):
     return frequency / math.tan(lag)
 
 
+def fit_ota(frequency, transfer, gm_ota, low, high, misfit_limit=0.1):
+    """(mirror pole, pair pole) of a measured OTA transconductance, fitted from low to high.
+
+    The stacked mirror behaves as one pole at its diode, because the stack's inner node lies
+    several times further out. That node and the long pair's own lag near its transit frequency
+    are taken together as the second pole, which only holds below a few MHz.
+    """
+    frequency, transfer = np.asarray(frequency, float), np.asarray(transfer, complex)
+    band = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(band) < 4 or not np.all(np.isfinite(transfer[band])) or not gm_ota > 0:
+        raise ValueError(f"the OTA needs at least four finite points from {low:g} to {high:g} Hz and a positive gm")
+    s, measured = 2j * math.pi * frequency[band], transfer[band]
+
+    # rms misfit in log of every pair of poles on the grid
+    grid = np.logspace(math.log10(low) - 1, math.log10(high) + 1.5, 176)
+    model = ota_transconductance(s, gm_ota, grid[:, None, None], grid[None, :, None])
+    misfit = np.sqrt(np.mean(np.abs(np.log(model / measured)) ** 2, axis=2))
+    best = np.unravel_index(np.argmin(misfit), misfit.shape)
+    if misfit[best] > misfit_limit or 0 in best or grid.size - 1 in best:
+        raise ValueError(f"the OTA from {low:g} to {high:g} Hz fits no mirror and pair pole, "
+                         f"the best misses by {misfit[best]:.3g} at {grid[best[0]]:.4g} and {grid[best[1]]:.4g} Hz")
+    return grid[best[0]], grid[best[1]]
+
+
 def capacitance(frequency, admittance):
     """C from the imaginary part of an admittance at one frequency."""
     return np.imag(admittance) / (2 * math.pi * frequency)
@@ -305,7 +329,8 @@ class AmbientLoop:
     """Parameters of the ambient loop at one held current, from small-signal runs of ambient_loop."""
 
     gm_ota: float                # OTA from sense to its output current at low frequency, S
-    ota_pole_hz: float           # the OTA's own pole, from its phase near the loop's crossover
+    mirror_pole_hz: float        # pole of the mirrored half, at the mirror's diode
+    pair_pole_hz: float          # the pair's own lag and the mirror stack's inner node, as one pole
     r_ota: float                 # resistance at the hold node, the OTA's output first, Ohm
     gm_c: float                  # cancellation source's transconductance at the held current, S
     source_pole_hz: float        # the source's pole, from its phase near the loop's crossover
@@ -323,6 +348,12 @@ class AmbientLoop:
                 raise ValueError(f"the ambient loop's {name} is {value!r}, not a finite positive number")
 
 
+def ota_transconductance(s, gm_ota, mirror_pole_hz, pair_pole_hz):
+    """gm_ota(s) = gm_ota (1 + M(s)) / 2 / (1 + s/p_pair), with the mirrored half M(s) = 1 / (1 + s/p_mirror)"""
+    mirror = 1 / (1 + s / (2 * math.pi * mirror_pole_hz))
+    return gm_ota * (1 + mirror) / 2 / (1 + s / (2 * math.pi * pair_pole_hz))
+
+
 def hold_impedance(s, loop):
     """Zh = 1 / (1/Rota + s Cnode + 1/(Rz + 1/(s Ch)))"""
     return 1 / (1 / loop.r_ota + s * loop.c_node + 1 / (loop.rz + 1 / (s * loop.ch)))
@@ -337,8 +368,8 @@ def loop_gain(frequency, loop, channel):
     """T(s) = gm_ota(s) Zh(s) gm_c(s) Zt(s), positive at DC for negative feedback"""
     frequency = np.asarray(frequency, float)
     s = 2j * math.pi * frequency
-    ota = loop.gm_ota / (1 + s / (2 * math.pi * loop.ota_pole_hz))
     source = loop.gm_c / (1 + s / (2 * math.pi * loop.source_pole_hz))
+    ota = ota_transconductance(s, loop.gm_ota, loop.mirror_pole_hz, loop.pair_pole_hz)
     return ota * hold_impedance(s, loop) * source * transimpedance(frequency, tracking_channel(channel, loop))
 
 

@@ -244,8 +244,8 @@ def test_wire_loads_read_from_their_parameters():
 
 def ambient(**changes):
     """An ambient loop with an ideal OTA and source, no zero and no load at out, unless changed."""
-    base = model.AmbientLoop(gm_ota=10e-6, ota_pole_hz=1e15, r_ota=1e15, gm_c=20e-6, source_pole_hz=1e15,
-                             ch=4e-12, rz=0.0, c_node=0.0, c_out=0.0, slew_current=1.0)
+    base = model.AmbientLoop(gm_ota=10e-6, mirror_pole_hz=1e15, pair_pole_hz=1e15, r_ota=1e15, gm_c=20e-6,
+                             source_pole_hz=1e15, ch=4e-12, rz=0.0, c_node=0.0, c_out=0.0, slew_current=1.0)
     return replace(base, **changes)
 
 
@@ -281,24 +281,54 @@ def test_zero_of_rz_gives_phase_lead():
 
 
 def test_poles_of_the_ota_source_and_out_take_phase():
-    print("checking the lag of the OTA's and the source's poles and of the sense at out")
+    print("checking the lag of the OTA's, the source's and the sense's poles")
     flat = channel(gm12=1.0)
-    for loop in (ambient(ota_pole_hz=1e6), ambient(source_pole_hz=1e6), ambient(c_out=1 / (2 * math.pi * 1e5 * 1e6))):
+    for loop in (ambient(pair_pole_hz=1e6), ambient(source_pole_hz=1e6), ambient(c_out=1 / (2 * math.pi * 1e5 * 1e6))):
         unity = model.unity_gain_frequency(loop, flat)
         assert abs(model.loop_gain([unity], loop, flat)[0]) == pytest.approx(1, rel=1e-3)
         assert model.phase_margin(loop, flat) == pytest.approx(90 - math.degrees(math.atan(unity / 1e6)), abs=0.1)
-    both = ambient(ota_pole_hz=1e6, source_pole_hz=1e6)
+    both = ambient(pair_pole_hz=1e6, source_pole_hz=1e6)
     unity = model.unity_gain_frequency(both, flat)
     assert model.phase_margin(both, flat) == pytest.approx(90 - 2 * math.degrees(math.atan(unity / 1e6)), abs=0.1)
 
 
+def test_ota_halves_at_its_mirror_pole():
+    print("checking the OTA's direct and mirrored halves")
+    ota = model.ota_transconductance(2j * math.pi * np.array([0.0, 1e6, 1e10]), 10e-6, 1e6, 1e15)
+    assert ota[0] == pytest.approx(10e-6)
+    assert ota[1] == pytest.approx(7.5e-6 - 2.5e-6j)
+    assert abs(ota[2]) == pytest.approx(5e-6, rel=1e-3)
+
+
+def test_fit_ota_recovers_known_poles():
+    print("fitting the mirror and pair poles of a known OTA")
+    frequency = np.logspace(1, 7, 61)
+    truth = model.ota_transconductance(2j * math.pi * frequency, 10.7e-6, 0.9e6, 5.7e6)
+    mirror, pair = model.fit_ota(frequency, truth, 10.7e-6, 0.3e6, 3e6)
+    assert mirror == pytest.approx(0.9e6, rel=0.03)
+    assert pair == pytest.approx(5.7e6, rel=0.03)
+
+
+def test_fit_ota_refuses_garbage():
+    frequency = np.logspace(1, 7, 61)
+    truth = model.ota_transconductance(2j * math.pi * frequency, 10.7e-6, 0.9e6, 5.7e6)
+    cases = ((-truth, 10.7e-6), (np.conj(truth), 10.7e-6), (truth, 5.35e-6), (truth, -10.7e-6),
+             (truth * np.nan, 10.7e-6))
+    for transfer, gm_ota in cases:
+        with pytest.raises(ValueError):
+            model.fit_ota(frequency, transfer, gm_ota, 0.3e6, 3e6)
+    with pytest.raises(ValueError):
+        model.fit_ota(frequency[:20], truth[:20], 10.7e-6, 0.3e6, 3e6)
+
+
 def test_ambient_loop_refuses_garbled_parameters():
-    for change in ({"gm_c": 0.0}, {"gm_ota": -10e-6}, {"ch": float("nan")}, {"rz": "26k"}, {"c_node": -1e-15}):
+    for change in ({"gm_c": 0.0}, {"gm_ota": -10e-6}, {"mirror_pole_hz": 0.0}, {"ch": float("nan")}, {"rz": "26k"},
+                   {"c_node": -1e-15}):
         with pytest.raises(ValueError):
             ambient(**change)
     with pytest.raises(TypeError):
-        model.AmbientLoop(gm_ota=10e-6, ota_pole_hz=1e7, r_ota=1e8, gm_c=20e-6, source_pole_hz=1e7, ch=4e-12, rz=26e3,
-                          c_node=0.5e-12, c_out=0.5e-12)
+        model.AmbientLoop(gm_ota=10e-6, mirror_pole_hz=1e6, pair_pole_hz=1e7, r_ota=1e8, gm_c=20e-6,
+                          source_pole_hz=1e7, ch=4e-12, rz=26e3, c_node=0.5e-12, c_out=0.5e-12)
     with pytest.raises(ValueError, match="not above one"):
         model.unity_gain_frequency(ambient(r_ota=1e3), channel(gm12=1.0))
 
