@@ -232,6 +232,22 @@ The trim testbench's start points name the channel's inner nodes, and the new le
 
 The macro's row was run once outside CI on the extracted macro where the specification's ranges cross. `signoff sim signoff/sutiva_macro.toml macro_ac` gave a worst bandwidth with 2 pF of 9.21 MHz at tt, 8.74 MHz at ss, -20 C, 3.0 V (ss_cold) and 8.65 MHz at ff_hot, and 8.60 MHz at ff, 85 C, 3.0 V (`--at vdd=3.0`). The run decks were then rerun by hand in ngspice with the passives against the transistors. ff transistors with wcs passives at 85 C and 3.0 V gave 8.04 MHz. With ss transistors and bcs passives at -20 C and 3.0 V, the point at 0 uA gave 10.3 MHz, but the points at 1 and 2 uA lost their operating point in gmin stepping, source stepping and the transient fallback, because the testbench then started each point in gmin stepping (noopiter), as the channel's ac testbench must at ss, -20 C. Started by Newton's method, with ngspice's gmin stepping after it, the same deck converged there and gave 10.3, 11.1 and 11.9 MHz at 0, 1 and 2 uA, and the ff crossing again gave 8.04 MHz. The macro's testbench now starts that way, and it gives the same figures as before at tt, ss_cold, ff_hot and ff, 85 C, 3.0 V.
 
+## Hold switch leaking from a parked OTA
+
+The first ambient loop parked its OTA's output at vdd through a weak PMOS while holding. The hold switch's gate and its OTA side then both sat at vdd, so its subthreshold current ran at Vgs = 0, and the hold node leaked 15.4 pA at ff, 85 C (alc_hold testbench on the cell's schematic), a droop of 11 nA in 100 us against 5 nA. With the park removed the node leaked 0.13 pA, and with a hold switch 2 um long 0.58 pA, at twice the switch's charge. The OTA now parks its output on its mirror's diode, about 1 V below vdd, so the switch's gate stands at least 0.3 V above both its ends, and the leakage is that of its junctions: 0.17 pA at ff, 85 C, a droop of 0.11 nA. At 27 C and -20 C the net leakage is under 0.06 pA and of either sign, where the gate tunnelling of the source into its drain at `in` balances the junctions, so the direction row applies at ff_hot.
+
+## Ambient loop margin lost at out
+
+The first ambient loop (4 pF, the source 24/4 um, no resistor at the hold capacitor) gave 29.0 degrees of phase margin at ss, -20 C with 10 uA of ambient light and 47.9 degrees at tt, at f_u of 1.25 and 0.98 MHz (alc_loop testbench, ambient_loop schematic, the other leaves extracted). The OTA's input pair (two 320 um2 gates, for its offset) loads out through the sense switch while tracking and moves the output pole from about 12 MHz to about 3 MHz. A quarter of the pair's area gave 60.2 degrees and a ninth of the mirror's 37.3 degrees, so the pair's gate is the cause, and its area is set by the offset. The fix keeps the pair: the source is now 8 um long (a lower gm at 11 uA, and less flicker noise), a 26 kOhm rppd in series with the hold capacitor puts a zero near 1 MHz, and the capacitor is 6 pF, which moves the whole loop down. 35 kOhm gave less margin (57.9 degrees with 4 pF), because the flat gain above the zero pushed the crossing up. A rppd in series with the source to compress gm over the current range left the OTA without headroom at ss, -20 C and 11 uA (47 dB of loop gain, 51.4 degrees). With the fix the margin at ss, -20 C is 75.2 degrees at 10 uA and 83.8 degrees at 0 uA, and a 1 to 6 uA step settles within 40 nA in 2.7 us at ff, 85 C, where the loop is slowest.
+
+## Offset of the ambient loop's OTA
+
+The OTA's offset over 40 mismatch samples at tt (the cell alone, out swept across vload) had a sigma of 0.67 mV with a plain PMOS mirror of 3/10 um, against the 0.65 mV that the residual budget takes, or about 10.2 nA through the 66 kOhm load at ff, 85 C against a spread row of 10 nA. A stacked mirror (two 3/10 um devices a side) gave 0.61 mV, a pair of 40 um instead of 32 um 0.51 mV but 5 degrees less margin at ss, -20 C, and both together 0.45 mV. The mirror is stacked and the pair kept.
+
+## Tracking operating point of the whole channel
+
+With the loop tracking, the whole-chip operating point failed at 10 uA of ambient light in every stepping method, with or without a node set on the held gate, because the loop's DC gain is that of an integrator. The ambient testbenches therefore find the tracking level first: the held gate is tied to a source, whose DC sweep finds the level where the OTA's output current is zero. The loop-gain and sampled-error testbenches keep the gate on that source through 1 TH, a short at DC and open from 10 Hz, and the held-state testbenches force it through 1 nH. The transients start from the same level through a switch that opens at 1 ns.
+
 ## CI time
 
 The last clean-clone CI run before this work took 24 minutes and 157 core-minutes on 8 cores, with about 118 core-minutes in the 324 runs of the trim testbench and the supply testbench running alone for the last 3 minutes. A profile of one trim run at ss, -20 C (16 s) showed three operating points in gmin stepping at about 4.4 s each, the first one and the first of each code's sign, while a point started from the node sets of a nearby solution converged in 0.2 s and reloading the deck took 0.85 s. The trim script now starts every operating point from node sets: of the same code, or of the latest code of the same sign, with the level shifters of the changed bits flipped, and for the first point and the first sinking code from start points committed in `benches/trim_start.txt` (`make trim-start`). Node sets only start a point, so the codes, samples, conditions and corners are unchanged, and four samples at ss, -20 C, 3.0 V gave the same trimmed offsets as before within 0.1 pA. Those four runs took 99 core-seconds with the old script and 36 with the new one on the same machine, and no trim run of the final CI went through gmin stepping.
