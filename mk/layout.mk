@@ -1,6 +1,6 @@
 # Layout of the drawn cells and the macro
 
-DRAWN_CELLS := input_stage follower_p follower_n bias level_shifter trim_dac
+DRAWN_CELLS := input_stage follower_p follower_n bias level_shifter trim_dac ambient_loop
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
