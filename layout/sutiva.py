@@ -16,17 +16,19 @@ PLACE = {
     "xfollow_p": ("follower_p", 102.0, 45.52),
     "xfollow_n": ("follower_n", 152.4, 46.02),
     "xtrim": ("trim_dac", 66.7, 78.7),
+    "xalc": ("ambient_loop", 7.0, 78.5),
 }
 
-# Level shifters in one row of twelve slots. The four free slots hold the
-# shifters of alc_en and sample (left, beside the ambient loop's room) and of
-# bw1 and bw0 (right, above the bandwidth bank's room).
-SHIFTER_Y = 125.4
-SHIFTERS = {"xls_t4": 52, "xls_t3": 72, "xls_t2": 92, "xls_t1": 112, "xls_t0": 132,
-            "xls_bias": 152, "xls_in": 172, "xls_out": 192}
+# Level shifters in one row of twelve slots, above the ambient loop. The two
+# free slots on the right are kept for bw1 and bw0, above the bandwidth bank's
+# room. The ambient loop's two shifters stand 1 um right of their slots, so
+# that the output of alc_en clears the vdd spine.
+SHIFTER_Y = 149.4
+SHIFTERS = {"xls_alc": 13, "xls_sample": 33, "xls_t4": 52, "xls_t3": 72, "xls_t2": 92, "xls_t1": 112,
+            "xls_t0": 132, "xls_bias": 152, "xls_in": 172, "xls_out": 192}
 PLACE.update({name: ("level_shifter", x, SHIFTER_Y) for name, x in SHIFTERS.items()})
 
-WIDTH, HEIGHT = 248.0, 140.0
+WIDTH, HEIGHT = 248.0, 164.0
 
 # Via access to each leaf pin, in the leaf's own coordinates: the layer of the
 # pin's metal and a point where a via stack clears the leaf's other metal
@@ -68,6 +70,12 @@ ACCESS = {
         "vss": ("Metal1", -3.99, -0.75), "vss_set": ("Metal1", -5.52, -0.75),
         "vss_clear": ("Metal1", 5.41, -0.75), "vdd": ("Metal1", -5.98, 10.25), "vddl": ("Metal1", 0.89, 9.0),
     },
+    "ambient_loop": {
+        "in": ("Metal1", 38.78, 3.0), "out": ("Metal2", 33.0, 6.9), "vload": ("Metal2", 1.0, 24.86),
+        "nbias": ("Metal2", 47.0, 4.5), "pbias": ("Metal2", 2.5, 35.86), "alc": ("Metal2", 3.0, 41.7),
+        "sample": ("Metal2", 5.0, 42.3), "en_in": ("Metal2", 7.0, 42.9), "en_out": ("Metal2", 9.0, 43.5),
+        "vss": ("Metal1", 1.6, 0.25), "vdd": ("Metal1", 1.7, 30.35),
+    },
 }
 
 # The trim DAC's sign and enable stubs end under its pd track, so they are
@@ -101,9 +109,13 @@ NBIAS, PBIAS, PCAS, FORCE, PD_BIAS, EN_BIAS = 39.0, 39.8, 40.6, 41.4, 42.2, 43.0
 
 # Metal4 tracks above the signal row and below the shifter row
 EN_IN, PD_IN, PD_OUT, EN_OUT = 74.3, 75.1, 76.7, 77.5
-SELECTS = {"sign_h": 110.9, "sign_hb": 111.7, "mag3_h": 112.5, "mag3_hb": 113.3, "mag2_h": 114.1,
-           "mag1_h": 114.9, "mag1_hb": 115.7, "mag2_hb": 116.5, "mag0_h": 117.3, "mag0_hb": 118.1}
-EN_BIAS_UP, FORCE_ROW = 118.9, 121.3
+SELECTS = {"sign_h": 134.9, "sign_hb": 135.7, "mag3_h": 136.5, "mag3_hb": 137.3, "mag2_h": 138.1,
+           "mag1_h": 138.9, "mag1_hb": 139.7, "mag2_hb": 140.5, "mag0_h": 141.3, "mag0_hb": 142.1}
+EN_BIAS_UP, EN_IN_UP, EN_OUT_UP, FORCE_ROW = 142.9, 143.7, 144.5, 145.3
+
+# ambient loop: its feed from in below the trim DAC, its sense of out, its
+# edge-side gate line and the jogs from its two shifters
+CANCEL, OUT_SENSE, ALC_PBIAS, ALC_JOG, SAMPLE_JOG = 75.9, 79.1, 9.5, 138.0, 137.0
 
 # vertical runs through the gap between the followers, and follower_p's nbias leg
 FORCE_UP, EN_BIAS_DOWN, FOLLOW_P_NBIAS = 148.0, 149.4, 128.0
@@ -133,7 +145,7 @@ WIRES = {
     "pcas": [["xbias.pcas", (x_of("xbias.pcas"), PCAS), (x_of("xfollow_n.pcas"), PCAS), "xfollow_n.pcas"]],
     "force": [
         ["xbias.force", (x_of("xbias.force"), FORCE), (FORCE_UP, FORCE), (FORCE_UP, FORCE_ROW)],
-        [(x_of("xls_t4.clear"), FORCE_ROW), (x_of("xls_out.set"), FORCE_ROW)],
+        [(x_of("xls_alc.clear"), FORCE_ROW), (x_of("xls_out.set"), FORCE_ROW)],
     ],
     "pd_bias_h": [["xls_bias.y", (x_of("xls_bias.y"), PD_BIAS), (x_of("xbias.pd"), PD_BIAS), "xbias.pd"]],
     "en_bias_h": [["xls_bias.yb", (x_of("xls_bias.yb"), EN_BIAS_UP), (EN_BIAS_DOWN, EN_BIAS_UP),
@@ -153,6 +165,17 @@ WIRES = {
     "en_out_h": [["xls_out.yb", (x_of("xls_out.yb"), EN_OUT), (x_of("xfollow_n.en_out"), EN_OUT), "xfollow_n.en_out"]],
 }
 
+# ambient loop
+WIRES["in"].append(["xalc.in", (x_of("xalc.in"), CANCEL), (x_of("xinput.in"), CANCEL)])
+WIRES["out"].append(["xalc.out", (x_of("xalc.out"), OUT_SENSE), (x_of("xfollow_n.out"), OUT_SENSE), "xfollow_n.out"])
+WIRES["vload"] = [[(0, y_of("xalc.vload")), "xalc.vload"]]
+WIRES["nbias"].append([(x_of("xtrim.nbias"), y_of("xalc.nbias")), "xalc.nbias"])
+WIRES["pbias"].append([(x_of("xbias.pbias"), PBIAS), (ALC_PBIAS, PBIAS), (ALC_PBIAS, y_of("xalc.pbias")), "xalc.pbias"])
+WIRES["alc_h"] = [["xls_alc.y", (x_of("xls_alc.y"), ALC_JOG), (x_of("xalc.alc"), ALC_JOG), "xalc.alc"]]
+WIRES["sample_h"] = [["xls_sample.y", (x_of("xls_sample.y"), SAMPLE_JOG), (x_of("xalc.sample"), SAMPLE_JOG), "xalc.sample"]]
+WIRES["en_in_h"].append([(x_of("xls_in.yb"), EN_IN_UP), (x_of("xalc.en_in"), EN_IN_UP), "xalc.en_in"])
+WIRES["en_out_h"].append([(x_of("xls_out.yb"), EN_OUT_UP), (x_of("xalc.en_out"), EN_OUT_UP), "xalc.en_out"])
+
 # trim selects, each from its shifter output to its DAC stub on a track of its own
 for net, (shifter, output, stub) in {
         "sign_h": ("xls_t4", "y", "s"), "sign_hb": ("xls_t4", "yb", "sb"),
@@ -165,7 +188,7 @@ for net, (shifter, output, stub) in {
     WIRES[net] = [[source, (x_of(source), track), (x_of(sink), track), sink]]
 
 # shifter inputs from the top edge, and the unused force input of each tied to vss
-INPUTS = {"xls_t4": "trim4", "xls_t3": "trim3", "xls_t2": "trim2", "xls_t1": "trim1", "xls_t0": "trim0",
+INPUTS = {"xls_alc": "alc_en", "xls_sample": "sample", "xls_t4": "trim4", "xls_t3": "trim3", "xls_t2": "trim2", "xls_t1": "trim1", "xls_t0": "trim0",
           "xls_bias": "pd_bias", "xls_in": "pd_in", "xls_out": "pd_out"}
 WIRES["vss"] = []
 for name, pin in INPUTS.items():
@@ -186,6 +209,7 @@ WIRES["vss"] += [
     ["xfollow_p.vss", (VSS_RIGHT, y_of("xfollow_p.vss"))],
     ["xfollow_n.vss", (VSS_RIGHT, y_of("xfollow_n.vss"))],
     ["xtrim.vss", (VSS_LEFT, y_of("xtrim.vss"))],
+    ["xalc.vss", (VSS_LEFT, y_of("xalc.vss"))],
 ]
 WIRES["vdd"] = [
     (RAIL, [(VDD_LEFT, ROW_VDD), (VDD_RIGHT, ROW_VDD)]),
@@ -194,9 +218,10 @@ WIRES["vdd"] = [
     ["xfollow_p.vdd", (VDD_LEFT, y_of("xfollow_p.vdd"))],
     ["xfollow_n.vdd", (VDD_RIGHT, y_of("xfollow_n.vdd"))],
     ["xtrim.vdd", (VDD_RIGHT, y_of("xtrim.vdd"))],
+    ["xalc.vdd", (VDD_LEFT, y_of("xalc.vdd"))],
 ]
 WIRES["vddl"] = [["xbias.vddl", (x_of("xbias.vddl"), ROW_VDDL), (x_of("xbias.vddl"), HEIGHT)],
-                 [(x_of("xls_t4.vddl"), ROW_VDDL), (x_of("xls_out.vddl"), ROW_VDDL)]]
+                 [(x_of("xls_alc.vddl"), ROW_VDDL), (x_of("xls_out.vddl"), ROW_VDDL)]]
 
 # shifter pins right under a rail of the row, joined by a stack alone
 TAPS = [(f"{name}.{net}", "Metal4") for name in SHIFTERS for net in ("vss", "vdd", "vddl")]
@@ -207,7 +232,8 @@ PORTS = {
     "iref": ("Metal4", 0, y_of("xbias.iref")), "out": ("Metal4", WIDTH, y_of("xfollow_n.out")),
     "vss": ("Metal3", VSS_LEFT, 0), "vdd": ("Metal3", VDD_LEFT, 0), "vddl": ("Metal3", x_of("xbias.vddl"), HEIGHT),
     "pd_bias": ("Metal3", x_of("xls_bias.a"), HEIGHT), "pd_in": ("Metal3", x_of("xls_in.a"), HEIGHT),
-    "pd_out": ("Metal3", x_of("xls_out.a"), HEIGHT),
+    "pd_out": ("Metal3", x_of("xls_out.a"), HEIGHT), "vload": ("Metal4", 0, y_of("xalc.vload")),
+    "alc_en": ("Metal3", x_of("xls_alc.a"), HEIGHT), "sample": ("Metal3", x_of("xls_sample.a"), HEIGHT),
 }
 PORTS.update({f"trim{bit}": ("Metal3", x_of(f"xls_t{bit}.a"), HEIGHT) for bit in range(5)})
 EDGE = {(x, y) for _, x, y in PORTS.values()}
