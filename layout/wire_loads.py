@@ -89,9 +89,21 @@ def on_nets(caps, nets):
     return totals
 
 
+def macro_nets(top):
+    """The macro's net on each port of the channel, which differ where the macro joins two ports."""
+    order = ports(top, CHANNEL)
+    for instance, joined, cell in instances(top, MACRO):
+        if cell == CHANNEL:
+            if len(joined) != len(order):
+                raise Failure(f"{top}: {instance} joins {len(joined)} nets, and {CHANNEL} has {len(order)} ports")
+            return dict(zip(order, joined))
+    raise Failure(f"{top}: {MACRO} holds no instance of {CHANNEL}")
+
+
 def leaf_share(top, extracted, nets):
     """Capacitance that the leaves' extractions put on each net, over every instance of the channel."""
     totals = dict.fromkeys(nets, 0.0)
+    outside = macro_nets(top)
     for instance, joined, cell in instances(top, CHANNEL):
         schematic, netlist = top.parent / f"{cell}.spice", extracted / f"{cell}.spice"
         order = ports(schematic, cell)
@@ -101,7 +113,7 @@ def leaf_share(top, extracted, nets):
             raise Failure(f"{netlist}: the ports of {cell} differ from those in {schematic}")
 
         # Name inner nodes by their instance, since two leaves may use the same inner name.
-        to_net = dict(zip(order, joined))
+        to_net = {port: outside.get(net, net) for port, net in zip(order, joined)}
         for first, second, value in capacitors(netlist):
             ends = {to_net.get(first, f"{instance}.{first}"), to_net.get(second, f"{instance}.{second}")}
             if len(ends) == 2:

@@ -62,3 +62,26 @@ def test_missing_leaf_fails(tmp_path):
     assert run.returncode != 0
     assert "source.spice: no such file" in run.stderr
     assert not out.exists()
+
+
+JOINED = ROOT / "tests/cases/wire_loads_joined"
+
+
+def test_ports_joined_at_the_macro(tmp_path):
+    print("checking that a leaf on a channel port joined to in at the macro counts on in")
+    out = tmp_path / "wire_loads.spice"
+    run = subprocess.run([sys.executable, str(ROOT / "layout/wire_loads.py"), "--top", str(JOINED / "sutiva.spice"),
+                          "--extracted", str(JOINED / "extracted"), "--out", str(out)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    loads = {net: float(value) for net, value in re.findall(r"(?m)^\.param wire_(\w+)=([\d.]+)f$", out.read_text())}
+    assert loads == pytest.approx({"in": 5.0, "out": 6.0, "bias": 8.0}, abs=1e-3)
+
+
+def test_macro_without_channel_fails(tmp_path):
+    print("checking that a macro with no instance of the channel stops the generator")
+    out = tmp_path / "wire_loads.spice"
+    run = subprocess.run([sys.executable, str(ROOT / "layout/wire_loads.py"), "--top", str(JOINED / "unchanneled_sutiva.spice"),
+                          "--extracted", str(JOINED / "extracted"), "--out", str(out)], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "sutiva holds no instance of sutiva_channel" in run.stderr, run.stderr
+    assert not out.exists()
