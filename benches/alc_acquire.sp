@@ -13,7 +13,7 @@ Sutiva ambient loop acquisition of a 1 to 6 uA step while tracking
 .csparam step_at={tamb}
 
 .control
-save vmeter#branch vhold_level#branch
+save vmeter#branch vhold_meter#branch
 let band = 40n
 let stop = step_at + 8u
 set stop = "$&stop"
@@ -21,7 +21,7 @@ set stop = "$&stop"
 * find the tracking level at 1 uA
 let top = @vdd[dc] - 0.3
 dc vhold_level 0.8 $&top 20m
-meas dc level when i(vhold_level)=0
+meas dc level when i(vhold_meter)=0
 alter vhold_level dc = $&level
 
 * step the light while tracking

@@ -10,11 +10,15 @@
 
 * The switch reads as open in an AC analysis, so the droop's runs force the
 * held level through this resistor as well.
-rhold_force hold_level xdut.hold 1e18
+rhold_force hold_level hold_meter 1e18
 
 .control
 set wr_singlescale
-save vmeter#branch vhold_level#branch xdut.hold
+
+* Nine nodes of ambient_loop sit at the held level (hold, store, three inside
+* the rppd and one inside each cap_cmim), each with its 1 TOhm node shunt.
+set shunted_nodes = 9
+save vmeter#branch vhold_meter#branch xdut.hold
 let window = 300n
 let stop = hold_edge + 1.5u
 let from = stop - window
@@ -33,7 +37,7 @@ foreach ambient $levels
   * find the tracking level at the starting light
   let top = @vdd[dc] - 0.3
   dc vhold_level 0.8 $&top 20m
-  meas dc level when i(vhold_level)=0
+  meas dc level when i(vhold_meter)=0
   set level = "$&level"
   alter vhold_level dc = $level
 
@@ -49,31 +53,32 @@ foreach ambient $levels
   alter vhold_level dc = $held
   alter rhold_force resistance = 1
   op
-  let leak = i(vhold_level)
-  let shunt = v(xdut.hold) / 1e12
+  let leak = i(vhold_meter)
+  let shunt = $shunted_nodes * v(xdut.hold) / 1e12
   set leak = "$&leak"
   set shunt = "$&shunt"
 
   * hold node's capacitance and the source's transconductance to the load
   alter @vhold_level[acmag] = 1
   ac lin 1 10k 10k
-  let farads = -imag(i(vhold_level)) / (2 * pi * 10k)
+  let farads = imag(i(vhold_meter)) / (2 * pi * 10k)
   let siemens = real(i(vmeter))
   alter @vhold_level[acmag] = 0
 
-  * The forcing source takes the node's leakage, so the node moves by
-  * leak / C once it is released.
-  let droop = siemens * $leak * 100u / farads
+  * The meter carries the node's leakage, so the node moves by -leak / C
+  * once it is released.
+  let droop = -siemens * $leak * 100u / farads
   let signed_na = ($residual + droop) * 1e9
   let worst_na = (abs($residual) + abs(droop)) * 1e9
   let residual_na = $residual * 1e9
   let droop_na = droop * 1e9
   let leak_pa = $leak * 1e12
   let shunt_pa = $shunt * 1e12
+  let device_pa = ($leak - $shunt) * 1e12
   let cap_pf = farads * 1e12
   let gm_us = siemens * 1e6
   echo "ambient $ambient uA: tracking level $level V, held at $held V, transient residual $&residual_na nA"
-  echo "ambient $ambient uA: leakage into the hold node $&leak_pa pA, of which the node shunt $&shunt_pa pA"
+  echo "ambient $ambient uA: leakage out of the hold node $&leak_pa pA, node shunts $&shunt_pa pA, devices $&device_pa pA"
   echo "ambient $ambient uA: $&cap_pf pF, $&gm_us uS to the load, droop $&droop_na nA in 100 us"
   echo "residual_{$ambient}ua_na = $&signed_na"
   echo "residual_na = $&worst_na"
