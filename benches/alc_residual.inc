@@ -1,10 +1,7 @@
 * Residual of the held cancellation 100 us after the hold edge
 
-* Per level: the tracking level from a DC sweep, a transient through the hold
-* edge at hold_edge, and the droop over 100 us of holding from the DC current
-* into the hold node forced to its level at the end of the transient. The deck
-* sets the levels in uA (levels) and the ambient light's fall while tracking
-* (fall, in A).
+* The including deck sets levels (ambient light in uA) and fall (a change of
+* the light while tracking, in A) before this file.
 .param tsmp=2u
 .csparam hold_edge={tsmp}
 
