@@ -18,9 +18,9 @@ let band = 40n
 let stop = step_at + 8u
 set stop = "$&stop"
 
-* find the tracking level at 1 uA
+* find the tracking level at 1 uA, sweeping down from the source nearly off
 let top = @vdd[dc] - 0.3
-dc vhold_level 0.8 $&top 20m
+dc vhold_level $&top 0.8 -20m
 meas dc level when i(vhold_meter)=0
 alter vhold_level dc = $&level
 

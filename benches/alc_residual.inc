@@ -31,9 +31,10 @@ foreach ambient $levels
   alterparam hold_at = 2.5
   reset
 
-  * find the tracking level at the starting light
+  * Sweep down from the source nearly off. Upwards, the first operating point,
+  * with the source at its limiter and no light, was lost at tt.
   let top = @vdd[dc] - 0.3
-  dc vhold_level 0.8 $&top 20m
+  dc vhold_level $&top 0.8 -20m
   meas dc level when i(vhold_meter)=0
   set level = "$&level"
   alter vhold_level dc = $level

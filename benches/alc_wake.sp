@@ -43,7 +43,7 @@ save enable valid out vload pdn vhold_meter#branch
 
 * find the tracking level at 5 uA
 let top = @vdd[dc] - 0.3
-dc vhold_level 0.8 $&top 20m
+dc vhold_level $&top 0.8 -20m
 meas dc level when i(vhold_meter)=0
 
 * start powered down and holding that level, then wake and power down again
