@@ -43,8 +43,8 @@ xsense_on sense track out vss sg13_hv_nmos w=1u l=0.5u           ; a few kOhm ag
 xsense_park sense track_b vload vss sg13_hv_nmos w=1u l=0.5u     ; matched to xsense_on
 
 * OTA, out on the diode side, so that out above vload raises the held gate
-xpair_sense mirror sense tail vss sg13_hv_nmos w=32u l=10u ng=4  ; area for 0.55 mV sigma of the pair, 0.61 mV with the mirror
-xpair_ref ota vload tail vss sg13_hv_nmos w=32u l=10u ng=4       ; matched to xpair_sense
+xpair_sense mirror sense tail vss sg13_hv_nmos w=40u l=10u ng=4  ; area for the offset, 0.45 mV sigma with the mirror
+xpair_ref ota vload tail vss sg13_hv_nmos w=40u l=10u ng=4       ; matched to xpair_sense
 xmirror_diode mirror mirror mirror_top vdd sg13_hv_pmos w=3u l=10u  ; two in series, gm/ID 4 at 0.5 uA, a fifth of the pair's
 xmirror_diode_top mirror_top mirror vdd vdd sg13_hv_pmos w=3u l=10u  ; upper half of the diode
 xmirror_out ota mirror ota_top vdd sg13_hv_pmos w=3u l=10u           ; matched to xmirror_diode
