@@ -12,9 +12,10 @@ rhold_force hold_level hold_meter 1e18
 .control
 set wr_singlescale
 
-* Nine nodes of ambient_loop sit at the held level (hold, store, three inside
-* the rppd and one inside each cap_cmim), each with its 1 TOhm node shunt.
-set shunted_nodes = 9
+* Eleven nodes of ambient_loop sit at the held level (hold, store, three
+* inside the rppd and one inside each of the six cap_cmim), each with its
+* 1 TOhm node shunt.
+set shunted_nodes = 11
 save vmeter#branch vhold_meter#branch xdut.hold
 let window = 300n
 let stop = hold_edge + 1.5u
