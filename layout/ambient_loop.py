@@ -9,14 +9,15 @@ import cells
 from cells import Band, Box, level, middle, rect, spine, via, wire
 
 # Activ bottoms (y) of the rows
-LOW_ROW, PAIR_ROW, MIRROR_ROW, SOURCE_ROW, LOGIC_P, LOGIC_N = 1.5, 8.6, 28.0, 31.6, 40.0, 47.9
+LOW_ROW, PAIR_ROW, MIRROR_ROW, UPPER_MIRROR_ROW = 1.5, 8.6, 28.0, 31.2
+SOURCE_ROW, LOGIC_P, LOGIC_N = 35.1, 43.5, 51.4
 LEFT = 2.0
 
 # Metal2 tracks between the low row and the pair
 LOW_TRACKS = {"nbias": 4.5, "source": 5.1, "track": 5.7, "track_b": 6.3, "out": 6.9, "vload": 7.5}
 # Metal2 tracks between the logic rows
-LOGIC_TRACKS = {"alc": 41.7, "sample": 42.3, "en_in": 42.9, "en_out": 43.5, "track_b": 44.1, "track": 44.7,
-                "late_b": 45.3, "late": 45.9, "source_b": 46.5, "source": 47.1}
+LOGIC_TRACKS = {"alc": 45.2, "sample": 45.8, "en_in": 46.4, "en_out": 47.0, "track_b": 47.6, "track": 48.2,
+                "late_b": 48.8, "late": 49.4, "source_b": 50.0, "source": 50.6}
 # Metal2 levels over the wide devices
 TAIL, OTA, MIRROR = PAIR_ROW + 3.0, PAIR_ROW + 8.0, PAIR_ROW + 13.0
 LIMIT, DRAIN, PBIAS, SWITCHES = SOURCE_ROW + 1.5, SOURCE_ROW + 3.0, SOURCE_ROW + 4.8, SOURCE_ROW + 0.3
@@ -25,6 +26,8 @@ GATE_STUBS = SOURCE_ROW + 1.7
 # Metal3 spines (x)
 VLOAD_SPINE, LATE_SPINE, SOURCE_SPINE, TRACK_B_SPINE, TRACK_SPINE, OTA_SPINE = 1.0, 41.6, 42.4, 43.2, 44.8, 48.5
 MIRROR_SPINE, PARK_MIRROR_SPINE = 25.0, 39.3
+# Metal3 jumps (x) of the stack's inner nodes between the two mirror rows
+MIRROR_TOP_JUMP, OTA_TOP_JUMP = 21.0, 31.0
 
 # logic gates left to right: name, strips of the PMOS, strips of the NMOS, gate nets
 LOGIC = [
@@ -38,7 +41,7 @@ LOGIC = [
 ]
 MIM_PITCH = 26.9
 CAP_ORIGIN = 1.6
-RESISTOR_X = 56.0
+RESISTOR_X = 82.9
 STORE = 3.0
 VSS_SPINE = 50.0
 
@@ -177,33 +180,66 @@ def main(path):
     cells.label(top, "nbias", "Metal2", 46.5, LOW_TRACKS["nbias"])
     cells.label(top, "out", "Metal2", 32.5, LOW_TRACKS["out"])
 
-    print("ambient_loop: mirror and well ties")
-    # all four fingers on the mirror gate: strips mirror, vdd, ota, vdd, mirror, with dummies at the ends
-    mirror_left = cells.place(top, pmos("1.5u", "2u"), LEFT - 0.4, MIRROR_ROW)
-    mirror = cells.place(top, pmos("6u", "10u", "4"), pair.activ.left, MIRROR_ROW)
-    mirror_right = cells.place(top, pmos("1.5u", "2u"), right_dummy.activ.left + 0.4, MIRROR_ROW)
-    implant(top, (mirror_left, mirror, mirror_right))
+    print("ambient_loop: mirror stack and well ties")
+    # Two rows about the well tie, all eight fingers on the mirror gate. Each of the four devices has one
+    # finger in each row, at mirrored places, so that the four share one centroid. Strips mirror,
+    # mirror_top, vdd, ota_top, ota below, and ota, ota_top, vdd, mirror_top, mirror above.
+    lower_left = cells.place(top, pmos("1.5u", "2u"), LEFT - 0.4, MIRROR_ROW)
+    lower = cells.place(top, pmos("6u", "10u", "4"), pair.activ.left, MIRROR_ROW)
+    lower_right = cells.place(top, pmos("1.5u", "2u"), right_dummy.activ.left + 0.4, MIRROR_ROW)
+    implant(top, (lower_left, lower, lower_right))
+    upper_left = cells.place(top, pmos("1.5u", "2u"), LEFT, UPPER_MIRROR_ROW)
+    upper = cells.place(top, pmos("6u", "10u", "4"), lower.activ.left, UPPER_MIRROR_ROW)
+    upper_right = cells.place(top, pmos("1.5u", "2u"), lower.activ.right + 0.6, UPPER_MIRROR_ROW)
+    implant(top, (upper_left, upper, upper_right))
     well_tie = cells.ntap(top, Box(LEFT - 0.8, MIRROR_ROW + 2.1, 50.4, MIRROR_ROW + 2.6))
     cells.label(top, "vdd", "Metal1", 6.0, level(well_tie))
-    for dummy in (mirror_left, mirror_right):
+    source_tie = cells.ntap(top, Box(LEFT - 0.8, UPPER_MIRROR_ROW + 2.4, 50.4, UPPER_MIRROR_ROW + 2.9))
+    for dummy in (lower_left, lower_right):
         tie_upright(top, dummy, "bottom", well_tie.bottom + 0.1)
-    bar = cells.gate_strap(top, mirror, "bottom")
-    for strip in (mirror.strips[0], mirror.strips[4]):
-        rect(top, "Metal1", strip.left, bar.bottom, strip.right, strip.top)
-        rect(top, "Metal1", min(strip.left, bar.left), bar.bottom, max(strip.right, bar.right), bar.top)
-    for strip in (mirror.strips[1], mirror.strips[3]):
-        rect(top, "Metal1", strip.left, strip.bottom, strip.right, well_tie.bottom + 0.1)
-    ota_level = level(mirror.strips[2])
-    via(top, middle(mirror.strips[2]), ota_level)
-    rect(top, "Metal2", middle(mirror.strips[2]) - 0.25, ota_level - 0.15, OTA_SPINE + 0.25, ota_level + 0.15)
+    for dummy in (upper_left, upper_right):
+        tie_upright(top, dummy, "top", well_tie.top - 0.1)
+
+    # gate bars, the diode's mirror strips and the vdd strips
+    bar = cells.gate_strap(top, lower, "bottom")
+    upper_bar = cells.gate_strap(top, upper, "top")
+    strip = lower.strips[0]
+    rect(top, "Metal1", strip.left, bar.bottom, strip.right, strip.top)
+    rect(top, "Metal1", min(strip.left, bar.left), bar.bottom, max(strip.right, bar.right), bar.top)
+    strip = upper.strips[4]
+    rect(top, "Metal1", strip.left, strip.bottom, strip.right, upper_bar.top)
+    rect(top, "Metal1", min(strip.left, upper_bar.left), upper_bar.bottom, max(strip.right, upper_bar.right), upper_bar.top)
+    rect(top, "Metal1", lower.strips[2].left, lower.strips[2].bottom, lower.strips[2].right, well_tie.bottom + 0.1)
+    rect(top, "Metal1", upper.strips[2].left, well_tie.top - 0.1, upper.strips[2].right, upper.strips[2].top)
+
+    # inner nodes across the rows, mirror_top low in each row and ota_top high
+    for low_strip, high_strip, x, low_track, high_track in (
+            (lower.strips[1], upper.strips[3], MIRROR_TOP_JUMP, MIRROR_ROW + 0.35, UPPER_MIRROR_ROW + 0.35),
+            (lower.strips[3], upper.strips[1], OTA_TOP_JUMP, MIRROR_ROW + 1.15, UPPER_MIRROR_ROW + 1.15)):
+        via(top, middle(low_strip), low_track)
+        via(top, middle(high_strip), high_track)
+        for strip_x, y in ((middle(low_strip), low_track), (middle(high_strip), high_track)):
+            rect(top, "Metal2", min(strip_x, x) - 0.25, y - 0.15, max(strip_x, x) + 0.25, y + 0.15)
+            via(top, x, y, "Metal2", "Metal3")
+        spine(top, x, low_track, high_track)
+
+    # ota: the lower strip to its spine, the upper one down to the pair's ota level
+    ota_level = level(lower.strips[4])
+    via(top, middle(lower.strips[4]), ota_level)
+    rect(top, "Metal2", middle(lower.strips[4]) - 0.25, ota_level - 0.15, OTA_SPINE + 0.25, ota_level + 0.15)
     via(top, OTA_SPINE, ota_level, "Metal2", "Metal3")
     via(top, OTA_SPINE, OTA, "Metal2", "Metal3")
+    x = middle(upper.strips[0])
+    via(top, x, level(upper.strips[0]), "Metal1", "Metal3")
+    via(top, x, OTA, "Metal2", "Metal3")
+    spine(top, x, OTA, level(upper.strips[0]))
 
-    # mirror gate bar down to the pair's mirror level, and up to the park switch
+    # mirror gate bars down to the pair's mirror level, and up to the park switch
     for x, high in ((MIRROR_SPINE, MIRROR), (PARK_MIRROR_SPINE, SWITCHES)):
         via(top, x, level(bar), "Metal1", "Metal3")
         via(top, x, high, "Metal2", "Metal3")
         spine(top, x, level(bar), high)
+    via(top, PARK_MIRROR_SPINE, level(upper_bar), "Metal1", "Metal3")
 
     print("ambient_loop: cancellation source, limiter, park and hold switches")
     source = cells.place(top, pmos("24u", "8u", "4"), LEFT, SOURCE_ROW)
@@ -215,7 +251,7 @@ def main(path):
     via(top, middle(limit.strips[1]), LIMIT)
     rect(top, "Metal2", middle(source.strips[0]) - 0.25, LIMIT - 0.15, middle(limit.strips[1]) + 0.25, LIMIT + 0.15)
     for strip in (limit.strips[0], limit.strips[2]):
-        rect(top, "Metal1", strip.left, well_tie.top - 0.1, strip.right, strip.bottom + 0.1)
+        rect(top, "Metal1", strip.left, source_tie.top - 0.1, strip.right, strip.bottom + 0.1)
     pbias_bar = cells.gate_strap(top, limit, "top")
     via(top, middle(limit.gates[0]), level(pbias_bar))
     rect(top, "Metal2", LEFT, level(pbias_bar) - 0.15, middle(pbias_bar) + 0.25, level(pbias_bar) + 0.15)
@@ -328,16 +364,18 @@ def main(path):
 
     plates = []
     for row in range(2):
-        for column in range(2):
+        for column in range(3):
             unit = cells.place(top, cells.device("cmim", w="25.8u", l="25.8u"), CAP_ORIGIN + column * MIM_PITCH,
                                CAP_ORIGIN + row * MIM_PITCH, anchor="MIM")
             plates.append(unit.boxes("TopMetal1")[0])
     # join the top plates across the gaps, and the lower right plate to the resistor's store end
-    rect(top, "TopMetal1", plates[0].right - 0.1, plates[0].bottom, plates[1].left + 0.1, plates[0].bottom + 1.64)
-    rect(top, "TopMetal1", plates[2].right - 0.1, plates[2].top - 1.64, plates[3].left + 0.1, plates[2].top)
-    rect(top, "TopMetal1", plates[0].left, plates[0].top - 0.1, plates[0].left + 1.64, plates[2].bottom + 0.1)
+    for left, right in ((plates[0], plates[1]), (plates[1], plates[2])):
+        rect(top, "TopMetal1", left.right - 0.1, left.bottom, right.left + 0.1, left.bottom + 1.64)
+    for left, right in ((plates[3], plates[4]), (plates[4], plates[5])):
+        rect(top, "TopMetal1", left.right - 0.1, left.top - 1.64, right.left + 0.1, left.top)
+    rect(top, "TopMetal1", plates[0].left, plates[0].top - 0.1, plates[0].left + 1.64, plates[3].bottom + 0.1)
     pad = store[-1]
-    rect(top, "TopMetal1", plates[1].right - 0.5, pad.bottom, pad.right, pad.top)
+    rect(top, "TopMetal1", plates[2].right - 0.5, pad.bottom, pad.right, pad.top)
 
     # bottom plates to vdd from the well tie in the gap between the units
     gap = CAP_ORIGIN + 25.8 + (MIM_PITCH - 25.8) / 2

@@ -15,9 +15,13 @@ PLACE = {
     "xinput": ("input_stage", 11.6, 45.1),
     "xfollow_p": ("follower_p", 102.0, 45.52),
     "xfollow_n": ("follower_n", 152.4, 46.02),
-    "xtrim": ("trim_dac", 66.7, 78.7),
+    "xtrim": ("trim_dac", 94.6, 78.7),
     "xalc": ("ambient_loop", 7.0, 78.5),
 }
+
+# The trim DAC stands right of the ambient loop, where the vddl line from bias
+# runs up between its mag3 and mag2 stubs and the pd_bias line just right of
+# its Metal3. Moving it by more than 0.2 um shorts one of the two lines.
 
 # Level shifters in one row of twelve slots, above the ambient loop. The two
 # free slots on the right are kept for bw1 and bw0, above the bandwidth bank's
@@ -72,8 +76,8 @@ ACCESS = {
     },
     "ambient_loop": {
         "in": ("Metal1", 38.78, 3.0), "out": ("Metal2", 33.0, 6.9), "vload": ("Metal2", 1.0, 24.86),
-        "nbias": ("Metal2", 47.0, 4.5), "pbias": ("Metal2", 2.5, 35.86), "alc": ("Metal2", 3.0, 41.7),
-        "sample": ("Metal2", 5.0, 42.3), "en_in": ("Metal2", 7.0, 42.9), "en_out": ("Metal2", 9.0, 43.5),
+        "nbias": ("Metal2", 47.0, 4.5), "pbias": ("Metal2", 2.5, 39.36), "alc": ("Metal2", 3.0, 45.2),
+        "sample": ("Metal2", 5.0, 45.8), "en_in": ("Metal2", 7.0, 46.4), "en_out": ("Metal2", 9.0, 47.0),
         "vss": ("Metal1", 1.6, 0.25), "vdd": ("Metal1", 1.7, 30.35),
     },
 }
@@ -113,17 +117,18 @@ SELECTS = {"sign_h": 134.9, "sign_hb": 135.7, "mag3_h": 136.5, "mag3_hb": 137.3,
            "mag1_h": 138.9, "mag1_hb": 139.7, "mag2_hb": 140.5, "mag0_h": 141.3, "mag0_hb": 142.1}
 EN_BIAS_UP, EN_IN_UP, EN_OUT_UP, FORCE_ROW = 142.9, 143.7, 144.5, 145.3
 
-# ambient loop: its feed from in below the trim DAC, its sense of out, its
-# edge-side gate line and the jogs from its two shifters
+# ambient loop: its in track, which runs on below the trim DAC to the DAC's
+# output, its sense of out, its edge-side gate line and the jogs from its two
+# shifters
 CANCEL, OUT_SENSE, ALC_PBIAS, ALC_JOG, SAMPLE_JOG = 75.9, 79.1, 9.5, 138.0, 137.0
 
 # vertical runs through the gap between the followers, and follower_p's nbias leg
-FORCE_UP, EN_BIAS_DOWN, FOLLOW_P_NBIAS = 148.0, 149.4, 128.0
+FORCE_UP, EN_BIAS_DOWN, FOLLOW_P_NBIAS = 147.4, 150.2, 128.0
 
 # Each wire is a list of points, from a pin or a junction to a pin or a
 # junction. Vertical segments are Metal3 and horizontal ones Metal4.
 WIRES = {
-    "in": [[(0, IN), (x_of("xinput.in"), IN), "xinput.in", "xtrim.in"]],
+    "in": [[(0, IN), (x_of("xinput.in"), IN), "xinput.in", (x_of("xinput.in"), CANCEL)]],
     "ins": [[(0, INS), (x_of("xinput.ins"), INS), "xinput.ins"]],
     "vref": [[(0, VREF), (x_of("xinput.vref"), VREF), "xinput.vref"]],
     "iref": [[(0, y_of("xbias.iref")), "xbias.iref"]],
@@ -166,7 +171,7 @@ WIRES = {
 }
 
 # ambient loop
-WIRES["in"].append(["xalc.in", (x_of("xalc.in"), CANCEL), (x_of("xinput.in"), CANCEL)])
+WIRES["in"].append(["xalc.in", (x_of("xalc.in"), CANCEL), (x_of("xtrim.in"), CANCEL), "xtrim.in"])
 WIRES["out"].append(["xalc.out", (x_of("xalc.out"), OUT_SENSE), (x_of("xfollow_n.out"), OUT_SENSE), "xfollow_n.out"])
 WIRES["vload"] = [[(0, y_of("xalc.vload")), "xalc.vload"]]
 WIRES["nbias"].append([(x_of("xtrim.nbias"), y_of("xalc.nbias")), "xalc.nbias"])
