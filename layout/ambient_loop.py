@@ -9,15 +9,15 @@ import cells
 from cells import Band, Box, level, middle, rect, spine, via, wire
 
 # Activ bottoms (y) of the rows
-LOW_ROW, PAIR_ROW, MIRROR_ROW, UPPER_MIRROR_ROW = 1.5, 8.6, 28.0, 31.2
-SOURCE_ROW, LOGIC_P, LOGIC_N = 35.1, 43.5, 51.4
+LOW_ROW, PAIR_ROW, MIRROR_ROW, UPPER_MIRROR_ROW = 1.5, 8.6, 32.0, 35.2
+SOURCE_ROW, LOGIC_P, LOGIC_N = 39.1, 47.5, 55.4
 LEFT = 2.0
 
 # Metal2 tracks between the low row and the pair
 LOW_TRACKS = {"nbias": 4.5, "source": 5.1, "track": 5.7, "track_b": 6.3, "out": 6.9, "vload": 7.5}
 # Metal2 tracks between the logic rows
-LOGIC_TRACKS = {"alc": 45.2, "sample": 45.8, "en_in": 46.4, "en_out": 47.0, "track_b": 47.6, "track": 48.2,
-                "late_b": 48.8, "late": 49.4, "source_b": 50.0, "source": 50.6}
+LOGIC_TRACKS = {"alc": 49.2, "sample": 49.8, "en_in": 50.4, "en_out": 51.0, "track_b": 51.6, "track": 52.2,
+                "late_b": 52.8, "late": 53.4, "source_b": 54.0, "source": 54.6}
 # Metal2 levels over the wide devices
 TAIL, OTA, MIRROR = PAIR_ROW + 3.0, PAIR_ROW + 8.0, PAIR_ROW + 13.0
 LIMIT, DRAIN, PBIAS, SWITCHES = SOURCE_ROW + 1.5, SOURCE_ROW + 3.0, SOURCE_ROW + 4.8, SOURCE_ROW + 0.3
@@ -101,11 +101,11 @@ def main(path):
 
     print("ambient_loop: OTA pair and its dummies")
     # outer fingers on vload, inner ones on sense: strips ota, tail, mirror, tail, ota
-    left_dummy = cells.place(top, nmos("16u", "2u"), LEFT, PAIR_ROW)
-    pair = cells.place(top, nmos("64u", "10u", "4"), left_dummy.activ.right + 0.6, PAIR_ROW)
-    right_dummy = cells.place(top, nmos("16u", "2u"), pair.activ.right + 0.6, PAIR_ROW)
+    left_dummy = cells.place(top, nmos("20u", "2u"), LEFT, PAIR_ROW)
+    pair = cells.place(top, nmos("80u", "10u", "4"), left_dummy.activ.right + 0.6, PAIR_ROW)
+    right_dummy = cells.place(top, nmos("20u", "2u"), pair.activ.right + 0.6, PAIR_ROW)
     ota_strips, tail_strips, mirror_strip = pair.strips[0::4], pair.strips[1::2], pair.strips[2]
-    tie_row = Box(LEFT, PAIR_ROW + 16.8, right_dummy.activ.right, PAIR_ROW + 17.3)
+    tie_row = Box(LEFT, PAIR_ROW + 20.8, right_dummy.activ.right, PAIR_ROW + 21.3)
     tie_metal = cells.ptap(top, tie_row)
     for dummy in (left_dummy, right_dummy):
         tie_upright(top, dummy, "top", level(tie_metal))

@@ -27,12 +27,12 @@ PLACE = {
 # free slots on the right are kept for bw1 and bw0, above the bandwidth bank's
 # room. The ambient loop's two shifters stand 1 um right of their slots, so
 # that the output of alc_en clears the vdd spine.
-SHIFTER_Y = 149.4
+SHIFTER_Y = 153.4
 SHIFTERS = {"xls_alc": 13, "xls_sample": 33, "xls_t4": 52, "xls_t3": 72, "xls_t2": 92, "xls_t1": 112,
             "xls_t0": 132, "xls_bias": 152, "xls_in": 172, "xls_out": 192}
 PLACE.update({name: ("level_shifter", x, SHIFTER_Y) for name, x in SHIFTERS.items()})
 
-WIDTH, HEIGHT = 248.0, 164.0
+WIDTH, HEIGHT = 248.0, 168.0
 
 # Via access to each leaf pin, in the leaf's own coordinates: the layer of the
 # pin's metal and a point where a via stack clears the leaf's other metal
@@ -75,10 +75,10 @@ ACCESS = {
         "vss_clear": ("Metal1", 5.41, -0.75), "vdd": ("Metal1", -5.98, 10.25), "vddl": ("Metal1", 0.89, 9.0),
     },
     "ambient_loop": {
-        "in": ("Metal1", 38.78, 3.0), "out": ("Metal2", 33.0, 6.9), "vload": ("Metal2", 1.0, 24.86),
-        "nbias": ("Metal2", 47.0, 4.5), "pbias": ("Metal2", 2.5, 39.36), "alc": ("Metal2", 3.0, 45.2),
-        "sample": ("Metal2", 5.0, 45.8), "en_in": ("Metal2", 7.0, 46.4), "en_out": ("Metal2", 9.0, 47.0),
-        "vss": ("Metal1", 1.6, 0.25), "vdd": ("Metal1", 1.7, 30.35),
+        "in": ("Metal1", 38.78, 3.0), "out": ("Metal2", 33.0, 6.9), "vload": ("Metal2", 1.0, 28.86),
+        "nbias": ("Metal2", 47.0, 4.5), "pbias": ("Metal2", 2.5, 43.36), "alc": ("Metal2", 3.0, 49.2),
+        "sample": ("Metal2", 5.0, 49.8), "en_in": ("Metal2", 7.0, 50.4), "en_out": ("Metal2", 9.0, 51.0),
+        "vss": ("Metal1", 1.6, 0.25), "vdd": ("Metal1", 1.7, 34.35),
     },
 }
 
@@ -113,14 +113,14 @@ NBIAS, PBIAS, PCAS, FORCE, PD_BIAS, EN_BIAS = 39.0, 39.8, 40.6, 41.4, 42.2, 43.0
 
 # Metal4 tracks above the signal row and below the shifter row
 EN_IN, PD_IN, PD_OUT, EN_OUT = 74.3, 75.1, 76.7, 77.5
-SELECTS = {"sign_h": 134.9, "sign_hb": 135.7, "mag3_h": 136.5, "mag3_hb": 137.3, "mag2_h": 138.1,
-           "mag1_h": 138.9, "mag1_hb": 139.7, "mag2_hb": 140.5, "mag0_h": 141.3, "mag0_hb": 142.1}
-EN_BIAS_UP, EN_IN_UP, EN_OUT_UP, FORCE_ROW = 142.9, 143.7, 144.5, 145.3
+SELECTS = {"sign_h": 138.9, "sign_hb": 139.7, "mag3_h": 140.5, "mag3_hb": 141.3, "mag2_h": 142.1,
+           "mag1_h": 142.9, "mag1_hb": 143.7, "mag2_hb": 144.5, "mag0_h": 145.3, "mag0_hb": 146.1}
+EN_BIAS_UP, EN_IN_UP, EN_OUT_UP, FORCE_ROW = 146.9, 147.7, 148.5, 149.3
 
 # ambient loop: its in track, which runs on below the trim DAC to the DAC's
 # output, its sense of out, its edge-side gate line and the jogs from its two
 # shifters
-CANCEL, OUT_SENSE, ALC_PBIAS, ALC_JOG, SAMPLE_JOG = 75.9, 79.1, 9.5, 138.0, 137.0
+CANCEL, OUT_SENSE, ALC_PBIAS, ALC_JOG, SAMPLE_JOG = 75.9, 79.1, 9.5, 142.0, 141.0
 
 # vertical runs through the gap between the followers, and follower_p's nbias leg
 FORCE_UP, EN_BIAS_DOWN, FOLLOW_P_NBIAS = 147.4, 150.2, 128.0
