@@ -359,8 +359,9 @@ built with them.
      - Both banks are open while the loop tracks. They are held at vload,
        and tracking nulls out to vload, so their return at the hold edge
        moves out only by the residual.
-     - Rows ``alc_loop_margin`` and ``alc_acquire`` at codes 0 and 3, with
-       the modes.
+     - Rows ``alc_loop_margin`` (all five corners) and ``alc_acquire``
+       (tt, ss_cold, ff_hot) at code 0, built with the ambient loop; code 3
+       comes with the bandwidth select.
    * - M2
      - serious
      - The windows of ``narrow_bandwidth`` were narrower than the spread
@@ -389,8 +390,10 @@ built with them.
        whose 3 sigma of 46 nA alone exceeds the 40 nA budget.
      - The OTA is sized for 0.65 mV sigma, and the spread row runs at tt
        and ff, 85 C.
-     - Row ``alc_residual_spread`` at tt and ff_hot, with the ambient
-       loop.
+     - Row ``alc_residual_spread`` at tt and ff_hot, 12 mismatch samples
+       at 5 uA on the extracted cells (``alc_residual_5ua`` testbench). The
+       OTA's pair is 40/10 um a side and its mirror a stack of two 3/10 um
+       devices a side, 0.45 mV sigma over 40 samples on the cell alone.
    * - M5
      - moderate
      - The node shunt of ``signoff/sutiva.toml`` (1 TOhm on every node)
@@ -405,8 +408,12 @@ built with them.
        start from an operating point, and their droop is taken from the
        hold node's own leakage.
      - The attempts in the design notes (Node shunt kept for the vddl
-       detector). ``alc_droop`` at ss_hot and ff_hot, with the ambient
-       loop.
+       detector). ``alc_droop`` and ``alc_leak_direction`` on the ambient
+       loop's own configuration without the shunt (see N2). The held-state
+       rows ``alc_gain``, ``alc_noise`` and ``alc_power`` force the held
+       gate to the level where tracking settles, and ``alc_residual``
+       starts its transient from that level and prints the shunts' share
+       of the hold node's leakage.
    * - M6
      - moderate
      - The residual rows would need about 32 whole-chip transients of
@@ -416,8 +423,11 @@ built with them.
        transient through the hold edge. The trim runs, which took 15 of
        the 23 minutes of ``signoff/sutiva.toml``, now start each
        operating point from the node sets of a nearby solution.
-     - The timed clean-clone CI run, recorded in the design notes with
-       the five slowest testbenches.
+     - ``alc_residual`` reads the load current 1.5 us after the hold edge
+       and adds the droop over 100 us from the hold node's DC leakage.
+       The modes' testbenches drive the pd pins from bench sources, and
+       only ``alc_wake`` runs the sequencer. The timed clean-clone CI run
+       is recorded in the design notes with the five slowest testbenches.
 
 Review of the drawn leaves
 --------------------------
@@ -458,8 +468,8 @@ does not run. It changed no part of the architecture.
      - The hold node's droop is taken on ambient_loop alone, in its own
        configuration of kind analog without the shunt, at ff_hot.
        Whole-chip hold-state figures state the shunt's share.
-     - ``alc_droop`` on the ambient loop's own configuration, built with
-       the ambient loop.
+     - ``alc_droop`` and ``alc_leak_direction`` in
+       ``signoff/ambient_loop.toml``, which sets no node shunt.
    * - N3
      - moderate
      - The bias lines settled in 0.95 us at ff, 85 C against 1 us, and the
