@@ -242,11 +242,15 @@ The first ambient loop (4 pF, the source 24/4 um, no resistor at the hold capaci
 
 ## Offset of the ambient loop's OTA
 
-The OTA's offset over 40 mismatch samples at tt (the cell alone, out swept across vload) had a sigma of 0.67 mV with a plain PMOS mirror of 3/10 um, against the 0.65 mV that the residual budget takes, or about 10.2 nA through the 66 kOhm load at ff, 85 C against a spread row of 10 nA. A stacked mirror (two 3/10 um devices a side) gave 0.61 mV, a pair of 40 um instead of 32 um 0.51 mV but 5 degrees less margin at ss, -20 C, and both together 0.45 mV. The mirror is stacked and the pair kept.
+The OTA's offset over 40 mismatch samples at tt (the cell alone, out swept across vload) had a sigma of 0.67 mV with a pair of 32/10 um and a plain PMOS mirror of 3/10 um, against the 0.65 mV that the residual budget takes. A stacked mirror (two 3/10 um devices a side) gave 0.61 mV, a pair of 40/10 um 0.51 mV, and both together 0.45 mV. With the stacked mirror and the 32 um pair, the residual's spread at ff, 85 C was 9.49 nA over 12 samples (alc_residual_5ua, all cells schematic) against 10 nA, and 11.35 nA with the plain mirror. With both changes it is 8.60 nA on the schematic and 7.92 nA with every cell extracted, for 5 degrees less phase margin at ss, -20 C (70.2 against 75.2 degrees on the schematic, 68.7 degrees extracted). The pair's fingers are 20 um tall, so the cell grew by 4 um and the macro's shifter row moved up by as much.
 
 ## Tracking operating point of the whole channel
 
 With the loop tracking, the whole-chip operating point failed at 10 uA of ambient light in every stepping method, with or without a node set on the held gate, because the loop's DC gain is that of an integrator. The ambient testbenches therefore find the tracking level first: the held gate is tied to a source, whose DC sweep finds the level where the OTA's output current is zero. The loop-gain and sampled-error testbenches keep the gate on that source through 1 TH, a short at DC and open from 10 Hz, and the held-state testbenches force it through 1 nH. The transients start from the same level through a switch that opens at 1 ns.
+
+## Ambient loop at the corner crossings and in bright light
+
+The loop's shortest testbench (alc_residual_1ua) and its loop gain (alc_loop) were run once outside CI, with every cell extracted, where the specification's ranges cross. ss transistors with bcs passives at -20 C and 3.0 V gave a residual of 9.5 nA at 1 uA and phase margins of 81.7 and 74.5 degrees at 0 and 10 uA. ff transistors with wcs passives at 85 C and 3.0 V gave 8.9 nA and 84.7 and 79.5 degrees. At 15 uA of ambient light the loop tracked at tt and at both crossings, with margins of 77.5 to 81.8 degrees and a residual of 8.0 to 10.2 nA including the droop. At 20 uA neither testbench found a tracking level, at any of the three. The source's limiter caps it at about 15 uA, below the 21 uA that 20 uA of light and the 1 uA pedestal need, so the loop rests at the limit and out stays below vload by the excess through the load. The limiter is the plan's, to bound the source whatever the held gate does, and 20 uA is the plan's goal beyond its 10 uA. The runs used a scratch configuration with those corners, outside the repository.
 
 ## CI time
 
