@@ -14,6 +14,7 @@ Every device is an sg13_hv MOS transistor on a 3.3 V supply, and the 1.2 V contr
  trim4..0 -------------------------------------> level_shifter x5 --> trim_dac --> in
  iref (1 uA) --------------------------------------------------------> bias -- gate lines to every block
 
+ alc_en, sample --------------------------------> level_shifter x2 --> ambient_loop --> in (cancels ambient light, senses out - vload)
  photodiode -- in --+ force  +-------------+  d  +------------+  n  +------------+
  (cathode)          +------->| input_stage |---->| follower_p |---->| follower_n |--> out -- rhigh 100k || 0.1 pF -- vload
  ins (sense) -------+ sense  | A1 + M12    |     | P-type RGC |     | N-type RGC |
@@ -71,16 +72,18 @@ Each leaf cell also has a configuration of kind analog of its own (`signoff/CELL
 
 ## Hard macro
 
-The channel is delivered as one GDS cell `sutiva` of 248.0 x 140.0 um with its LEF. `layout/sutiva.py` places the six leaf cells and eight level shifters as references and joins their pins with listed wires, Metal3 vertical and Metal4 horizontal, and `layout/sutiva_lef.tcl` writes the LEF with Magic (`lef write -hide`). The bias cell lies along the bottom, the signal path (input_stage, follower_p, follower_n) across the middle, the trim DAC above input_stage beside `in`, and the level shifters in a row of twelve slots along the top. `in` and `ins` run from the left edge to input_stage as a pair between two vss lines. The room above input_stage is kept for the ambient-light cancellation, the room right of follower_n beside `out` for the bandwidth banks, and four free slots of the shifter row for their control pins.
+The channel is delivered as one GDS cell `sutiva` of 248.0 x 168.0 um with its LEF. `layout/sutiva.py` places the seven leaf cells and ten level shifters as references and joins their pins with listed wires, Metal3 vertical and Metal4 horizontal, and `layout/sutiva_lef.tcl` writes the LEF with Magic (`lef write -hide`). The bias cell lies along the bottom, the signal path (input_stage, follower_p, follower_n) across the middle, the ambient loop above input_stage beside `in` with the trim DAC to its right, and the level shifters in a row of twelve slots along the top. The ambient loop's output joins `in` on a track below the trim DAC, which also carries the DAC's output to `in`. `in` and `ins` run from the left edge to input_stage as a pair between two vss lines. The room right of follower_n beside `out` is kept for the bandwidth banks, and two free slots of the shifter row for their control pins.
 
 | Pin | Edge | Position (um) | Metal |
 |---|---|---|---|
 | vss, vdd | bottom | x = 2.00, 4.50 (1.0 um wide) | Metal3 |
 | iref, ins, in, vref | left | y = 19.50, 35.80, 36.60, 38.20 | Metal4 |
+| vload | left | y = 107.36 | Metal4 |
 | out | right | y = 61.49 | Metal4 |
 | trim4 to trim0 | top | x = 51.09, 71.09, 91.09, 111.09, 131.09 | Metal3 |
 | vddl | top | x = 119.76 | Metal3 |
 | pd_bias, pd_in, pd_out | top | x = 151.09, 171.09, 191.09 | Metal3 |
+| alc_en, sample | top | x = 12.09, 32.09 | Metal3 |
 
 Positions are those of the pin's centre line from the macro's lower left corner, and signal pins are 0.3 um wide. The sequencer stays a digital macro of its own from the kit's OpenROAD flow, whose `pd_bias`, `pd_in` and `pd_out` outputs join the pins of the same names on the top edge.
 
@@ -115,6 +118,7 @@ The supply currents are from the follow and dac testbenches at tt. The units tha
 | bias | iref diode behind its power-down switch, nbias with a start-up kick, pbias fed at 10 uA through a cascoded feed, pcas, and the vddl-present detector | 12 uA plus iref |
 | level_shifter | cross-coupled 1.2 V to 3.3 V shifter with set and clear inputs for the detector, one for each control pin | none static |
 | trim_dac | sign-magnitude DAC of 15 steps of 40 nA, a PMOS unit network that is always flowing and steered to in or to a dump, parked in the dump while powered down, with an NMOS mirror for the sinking sign | 0.6 uA |
+| ambient_loop | PMOS cancellation source into in (24/8 um) below a limiter of about 15 uA, with its gate on 6 pF of MIM behind a 26 kOhm rppd; a 1 uA pedestal sink at in; an OTA (NMOS pair 40/10 um, stacked PMOS mirror) that senses out through a switch closed only while tracking; a PMOS hold switch with its dummy; the tracking logic | 1 uA in the OTA, and the cancellation current with the light it cancels |
 
 Every device is sized from the project's own gm/ID tables (`make sizing`, plot in `doc/plots/gmid.png`), and each device line in `spice/` carries the reason for its size. `doc/design_review.rst` lists the cases that the reviews of the plan found and the testbench that covers each, and `doc/design_notes.md` the design failures met while building.
 
@@ -126,7 +130,7 @@ You need the tools of the `chip` machine: ngspice 45 with the IHP SG13G2 kit in 
 |---|---|
 | `make` | builds the gm/ID tables, the sequencer's d_cosim model and runs the main testbenches at the typical corner, printing their table |
 | `make test` | runs the tests of the project's own measurement code, then `signoff run` on every configuration in `signoff/`, printing the open items first |
-| `make layout` | draws the six leaf cells and the macro into `build/gds` and writes the macro's LEF into `build/lef` (also part of `make`) |
+| `make layout` | draws the seven leaf cells and the macro into `build/gds` and writes the macro's LEF into `build/lef` (also part of `make`) |
 | `make wire-loads` | extracts the macro and its leaves and writes the capacitance of the wires between the blocks into `spice/wire_loads.spice` |
 | `make datasheet` | draws the plots in `doc/plots` and fills the tables of `doc/datasheet.md` from a finished sign-off run (`build/signoff/sutiva`, or `SIGNOFF_RUN=folder`) |
 | `make offset-spread` | runs the trim testbench on 50 mismatch samples at tt, outside CI, and prints the sigma of the offset at code 0 |

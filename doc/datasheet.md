@@ -199,11 +199,11 @@ The loop tracks only while `alc_en` and `sample` are high and `pd_in` and `pd_ou
 
 ## Layout
 
-Sutiva is delivered as one hard macro, the GDS cell `sutiva` with its LEF, 248.0 x 140.0 um. It is drawn by `layout/sutiva.py`, which places the six leaf cells as references and joins them with listed wires, Metal3 vertical and Metal4 horizontal. The LEF (`build/lef/sutiva.lef`, written by Magic from the GDS) gives each pin its metal and covers the rest of the macro's metal with obstructions. Up to Metal4 they take the whole macro. On Metal5 and TopMetal1 they take only the signal row, where the MIM capacitors of the leaves lie, and TopMetal2 is free over the whole macro, so you may route across it there.
+Sutiva is delivered as one hard macro, the GDS cell `sutiva` with its LEF, 248.0 x 168.0 um. It is drawn by `layout/sutiva.py`, which places the seven leaf cells as references and joins them with listed wires, Metal3 vertical and Metal4 horizontal. The LEF (`build/lef/sutiva.lef`, written by Magic from the GDS) gives each pin its metal and covers the rest of the macro's metal with obstructions. Up to Metal4 they take the whole macro. On Metal5 and TopMetal1 they take only the block from the signal row to the ambient loop's hold capacitor (x 8 to 184 um, y 48 to 134 um), where the MIM capacitors of the leaves lie, and TopMetal2 is free over the whole macro, so you may route across it there.
 
 ![Layout of the whole macro](plots/macro.png)
 
-The signal path runs left to right along the middle row: input_stage, follower_p, follower_n and the output towards the right edge. The bias cell lies below the row, with the gate lines carried up between the two, and the trim DAC lies above input_stage next to `in`. The eight level shifters sit in one row along the top edge under their pins. `in` and `ins` run as a pair from the left edge to input_stage between two vss lines, because their capacitance adds to that of the photodiode. The room above input_stage is kept for the ambient-light cancellation, the room to the right of follower_n beside `out` for the bandwidth banks, and four slots of the level shifter row for their control pins.
+The signal path runs left to right along the middle row: input_stage, follower_p, follower_n and the output towards the right edge. The bias cell lies below the row, with the gate lines carried up between the two. The ambient loop lies above input_stage next to `in`, with the trim DAC to its right, and both feed `in` on one track. The ten level shifters sit in one row along the top edge under their pins. `in` and `ins` run as a pair from the left edge to input_stage between two vss lines, because their capacitance adds to that of the photodiode. The room to the right of follower_n beside `out` is kept for the bandwidth banks, and two slots of the level shifter row for their control pins.
 
 | Pin | Edge | Position (um) | Metal | Width (um) |
 |---|---|---|---|---|
@@ -213,7 +213,10 @@ The signal path runs left to right along the middle row: input_stage, follower_p
 | ins | left | y = 35.80 | Metal4 | 0.3 |
 | in | left | y = 36.60 | Metal4 | 0.3 |
 | vref | left | y = 38.20 | Metal4 | 0.3 |
+| vload | left | y = 107.36 | Metal4 | 0.3 |
 | out | right | y = 61.49 | Metal4 | 0.3 |
+| alc_en | top | x = 12.09 | Metal3 | 0.3 |
+| sample | top | x = 32.09 | Metal3 | 0.3 |
 | trim4 | top | x = 51.09 | Metal3 | 0.3 |
 | trim3 | top | x = 71.09 | Metal3 | 0.3 |
 | trim2 | top | x = 91.09 | Metal3 | 0.3 |
@@ -240,7 +243,7 @@ From the sign-off run of 2026-12-25 (`signoff run signoff/sutiva_macro.toml`, as
 
 The capacitance of the wires between the blocks in that extraction, less that of the leaves themselves, is written to `spice/wire_loads.spice` by `layout/wire_loads.py` (`make wire-loads`), and every row of the channel above is simulated with it.
 
-![Layout of the six leaf cells](plots/layout.png)
+![Layout of the seven leaf cells](plots/layout.png)
 
 | Cell | Size (um) |
 |---|---|
