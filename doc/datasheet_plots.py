@@ -432,7 +432,7 @@ def spread(values, row):
     if not found:
         raise ValueError(f"the run holds no value of {row}")
     numbers = [value for _, value, _ in found]
-    typical = [value for where, value, _ in found if where.split()[0] == "tt"]
+    typical = [value for where, value, _ in found if where.split()[0].rstrip(",") == "tt"]
     return min(numbers), float(np.median(typical)) if typical else None, max(numbers), found[0][2]
 
 

@@ -309,12 +309,15 @@ def test_ambient_table_takes_each_rows_spread():
     print("checking the ambient table on rows with unequal values in both orders")
     values = [(row, "tt", 1.0, "u") for row, *_ in datasheet.AMBIENT]
     values += [("alc_residual", "ss_cold", 30.0, "nA"), ("alc_residual", "ff_hot", -2.0, "nA"),
+               ("alc_residual_spread", "tt, sigma of 12 samples", 5.0, "nA"),
                ("alc_acquire", "ff_hot", 4.0, "us"), ("alc_acquire", "ss_cold", 0.5, "us")]
     lines = datasheet.ambient_table(values, "a run")
     residual = next(line for line in lines if line.startswith("| Residual after"))
     acquire = next(line for line in lines if line.startswith("| Acquisition"))
     assert "| -2 | 1 | 30 |" in residual
     assert "| 0.5 | 1 | 4 |" in acquire
+    spread = next(line for line in lines if line.startswith("| Residual, one sigma"))
+    assert "| 1 | 3 | 5 |" in spread
     assert len([line for line in lines if line.startswith("| ") and "---" not in line]) == len(datasheet.AMBIENT) + 1
 
 

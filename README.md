@@ -23,52 +23,76 @@ Every device is an sg13_hv MOS transistor on a 3.3 V supply, and the 1.2 V contr
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-25 (`bash .ci/run`, which runs `make test` and with it `signoff run signoff/sutiva.toml`), at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). It ended in SIGNOFF PASS, as did the six cell configurations and the macro's. All six leaf cells are simulated from their extracted layouts (capacitance only), joined by the capacitance of the wires between the blocks that the extraction of the drawn macro gives (`spice/wire_loads.spice`). The model rows come from the Python model, fitted at each corner to runs of the same blocks. Each figure is the worst value over the corners where the row applies. `doc/datasheet.md` gives the least, typical and greatest values with their plots.
+The figures below come from the clean-clone CI run of 2026-12-25 (`bash .ci/run`, which runs `make test` and with it `signoff run signoff/sutiva.toml`), at the five corners: tt (3.3 V, 27 C), ss and ff at -20 C and 85 C (3.0 V with wcs passives, 3.6 V with bcs passives). It ended in SIGNOFF PASS, as did the seven cell configurations and the macro's. All seven leaf cells are simulated from their extracted layouts (capacitance only), joined by the capacitance of the wires between the blocks that the extraction of the drawn macro gives (`spice/wire_loads.spice`). The model rows come from the Python model, fitted at each corner to runs of the same blocks. Each figure is the worst value over the corners where the row applies. `doc/datasheet.md` gives the least, typical and greatest values with their plots. Every row of the specification is measured with the ambient loop off (`alc_en` low).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Transimpedance, 0 to 2 uA | 99.5 to 100.5 dBOhm | 100.01 dBOhm | tt | extracted leaves |
 | Current gain, 0 to 2 uA | 0.97 to 1.03 | 0.99999 | ss, 85 C | extracted leaves |
 | Input resistance at DC | 10 Ohm at most | 0.155 Ohm | ss, 85 C | extracted leaves |
-| -3 dB bandwidth with 2 pF | 1 MHz at least | 7.60 MHz | ss, 85 C | extracted leaves |
-| Phase margin of the boosted loop, 0 to 2 pF, M12 at 4.4 and 7.6 uA | 45 deg at least | 65.9 deg | ff, 85 C | extracted leaves |
+| -3 dB bandwidth with 2 pF | 1 MHz at least | 7.26 MHz | ss, 85 C | extracted leaves |
+| Phase margin of the boosted loop, 0 to 2 pF, M12 at 4.4 and 7.6 uA | 45 deg at least | 65.8 deg | ff, 85 C | extracted leaves |
 | Follower overshoot in the cascode currents | 15% at most | 6.0% | ff, -20 C | extracted leaves |
-| Input noise at 100 kHz with 2 pF | 10 pA/rtHz at most | 2.79 pA/rtHz | ff, 85 C | extracted leaves |
-| Offset after trim, 12 samples, -20 to 85 C, 3.0 to 3.6 V | 80 nA at most | 35.7 nA | ss with wcs passives, 85 C, 3.6 V, sample 1 | extracted leaves |
-| Untrimmed offset, sigma of 12 samples | 120 nA at most | 71.1 nA | ff with bcs passives, -20 C, 3.0 V | extracted leaves |
+| Input noise at 100 kHz with 2 pF | 10 pA/rtHz at most | 2.80 pA/rtHz | ff, 85 C | extracted leaves |
+| Offset after trim, 12 samples, -20 to 85 C, 3.0 to 3.6 V | 80 nA at most | 30.9 nA | ff with bcs passives, -20 C, 3.6 V, sample 12 | extracted leaves |
+| Untrimmed offset, sigma of 12 samples | 120 nA at most | 82.6 nA | ff with bcs passives, -20 C, 3.0 V | extracted leaves |
 | Wake-up to valid at 1 uA with 2 pF, codes +15, -15 and +1 | 5 us at most | 4.05 us | every corner | extracted leaves |
-| valid after out has settled | 0 us at least | 0.17 us | ff, 85 C | extracted leaves |
-| out above vload through wake-ups and power-downs, with light and dark | 100 mV at most | 69 mV | ff, -20 C | extracted leaves |
-| out below vload through wake-ups and power-downs, with light and dark | 400 mV at most | 350 mV | ss, -20 C | extracted leaves |
+| valid after out has settled | 0 us at least | 0.12 us | ff, 85 C | extracted leaves |
+| out above vload through wake-ups and power-downs, with light and dark | 100 mV at most | 67 mV | ff, 85 C | extracted leaves |
+| out below vload through wake-ups and power-downs, with light and dark | 400 mV at most | 326 mV | ss, -20 C | extracted leaves |
 | Lowest level of in through wake-ups and power-downs | 0.6 V at least | 0.87 V | ss, -20 C | extracted leaves |
 | Pulse settling to 1% after a 1 uA step with 2 pF | 1 us at most | 0.30 us | ss, 85 C | extracted leaves |
-| Pulse overshoot with 2 pF (stretch, a design target) | 15% at most | 20.2%, missed at tt and both ff corners | ff, 85 C | extracted leaves |
+| Pulse overshoot with 2 pF (stretch, a design target) | 15% at most | 20.1%, missed at tt and both ff corners | ff, 85 C | extracted leaves |
 | Active power | 200 uW at most | 117.5 uW | tt | extracted leaves |
-| Power-down current at 85 C (stretch) | 100 nA at most | 19.4 nA, and about 79 nA more in the sequencer | ff, 85 C | extracted leaves, and the flow's estimate |
+| Power-down current at 85 C (stretch) | 100 nA at most | 20.5 nA, and about 79 nA more in the sequencer | ff, 85 C | extracted leaves, and the flow's estimate |
 | Trim step, DNL and settling | 36 to 44 nA, 0.5 LSB, 1 us | 40.15 nA, 0.042 LSB, 0.23 us | ff, 85 C and ss, 85 C | extracted leaves |
-| vddl absent: every pd asserted and the trim at zero, from both latch starts | met | met | ss, -20 C and ff, 85 C | extracted leaves |
-| Model bandwidth against the transistors, 1 uA, 2 pF | 15% at most | 7.3% (3.1% at ss, 85 C) | ff, 85 C | model |
+| vddl absent: every pd asserted, and the trim, alc_en and sample at zero, from both latch starts | met | met | ss, -20 C and ff, 85 C | extracted leaves |
+| Model bandwidth against the transistors, 1 uA, 2 pF | 15% at most | 6.9% (1.7% at ss, 85 C) | ff, 85 C | model |
 | THD at 1 uA and 100 kHz (stretch) | 1% at most | 0.00002% | ss, 85 C | model |
 | Offset left by the trim procedure over the trim range | 30 nA at most | 20.5 nA | ff, -20 C | model |
 | Sequencer testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | logic |
 | Sequencer slack with a 5% derate (setup, hold) and route violations | 0 at least, 0 | 78.5 ns, 0.130 ns, 0 | OpenROAD flow | logic |
 
-The power-down row counts the vdd, vddl and iref pins in ngspice, where the d_cosim sequencer draws nothing. The flow bench adds an estimate of the sequencer's idle current from the leakage in OpenROAD's power report: 78.6 nA with the slow library (1.08 V, 125 C) and 40.3 nA with the fast one (1.32 V, -40 C). With the 19.4 nA above, the power-down account comes to about 98 nA against the stretch limit of 100 nA. The model's noise at 100 kHz with 2 pF agrees with the noise testbench within 1% at tt and ff, 85 C, and the noise testbench lists its five largest contributors at each corner. `make offset-spread` gives the sigma of the offset at code 0 over 50 samples at tt: 71.5 nA with every leaf extracted and the macro's wire loads.
+The power-down row counts the vdd, vddl and iref pins in ngspice, where the d_cosim sequencer draws nothing. The flow bench adds an estimate of the sequencer's idle current from the leakage in OpenROAD's power report: 78.6 nA with the slow library (1.08 V, 125 C) and 40.3 nA with the fast one (1.32 V, -40 C). With the 20.5 nA above, the power-down account comes to about 99 nA against the stretch limit of 100 nA. The model's noise at 100 kHz with 2 pF agrees with the noise testbench within 1% at tt and ff, 85 C, and the noise testbench lists its five largest contributors at each corner. `make offset-spread` gave a sigma of 71.5 nA for the offset at code 0 over 50 samples at tt before the ambient loop was added. The loop's devices change every device's mismatch draw, so the 12 samples of the offset row are new ones.
 
-Five planted faults are caught: A1 taking its output on the sense side (schematic and layout of input_stage, caught by `input_at_vref`), crossed select lines in the trim DAC (schematic and layout, caught by the model's `model_trim_residual`), the sequencer synchronising the fall of enable (caught by `sequencer_bench`), a unit of follower_n's sink left open in its layout (caught by lvs in `signoff/follower_n.toml`) and follower_n's gate lines crossed in the macro (caught by lvs in `signoff/sutiva_macro.toml`).
+### Ambient-light cancellation
 
-Each leaf cell also has a configuration of kind analog of its own (`signoff/CELL.toml`), with drc (the kit's KLayout deck), lvs (Magic and netgen), pex and one row on a testbench of that cell alone at tt, ss, -20 C and ff, 85 C. All six ended in SIGNOFF PASS in the same CI run.
+The rows of the ambient loop are the project's own, with the limits of the plan, in `signoff/sutiva.toml` (and its droop in `signoff/ambient_loop.toml`, which sets no node shunt). The held-state rows force the held gate to the level where tracking settles, and the residual rows read the load current 1.5 us after the hold edge and add the droop over 100 us from the hold node's DC leakage, the node shunts' 2 pA included.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Residual 100 us after the hold edge, 0, 1, 5 and 10 uA of ambient light | 40 nA at most | 16.0 nA | ff, -20 C | extracted leaves |
+| Residual at 1 uA after a 50 nA change while tracking (the planted fault's testbench) | 40 nA at most | 14.8 nA | ff, 85 C | extracted leaves |
+| Residual spread, sigma of 12 samples at 5 uA, tt and ff, 85 C | 10 nA at most | 7.9 nA | ff, 85 C | extracted leaves |
+| Acquisition of a 1 to 6 uA step to within 40 nA, tt and both -20 C/85 C extremes | 5 us at most | 2.67 us | tt | extracted leaves |
+| First acquisition with the hold capacitor empty, 10 uA | 20 us at most | 10.8 us | ss, -20 C | extracted leaves |
+| Phase margin of the ambient loop, 0 and 10 uA, 2 pF | 60 deg at least | 68.7 deg | ss, -20 C | extracted leaves |
+| Current gain of a 0 to 2 uA signal with 5 uA held | 0.97 to 1.03 | 0.99999 | ss, 85 C | extracted leaves |
+| Input noise at 100 kHz, 2 pF, 10 uA held | 5 pA/rtHz at most | 3.41 pA/rtHz | ff, 85 C | extracted leaves |
+| Sampled error of the held current at 10 uA, an estimate from .noise, tt and ss, 85 C | 10 nA rms at most | 5.25 nA | tt | extracted leaves |
+| Wake-up with 5 uA held, enable to out within 1% | 5 us at most | 3.78 us | ff, 85 C | extracted leaves |
+| out above and below vload through that wake-up and power-down | 100 mV, 400 mV at most | 57 mV, 293 mV | ff, -20 C and ss, -20 C | extracted leaves |
+| Power with 10 uA held | 200 uW at most | 157.1 uW | tt | extracted leaves |
+| Droop over 100 us of holding, from the DC leakage at 1, 6 and 11 uA, ambient_loop alone | 5 nA at most | 0.22 nA | ff, 85 C | extracted ambient_loop |
+| Model's unity-gain frequency of the loop against the transistors', 0 and 10 uA | 15% at most | 1.6% | ss, -20 C | model |
+
+The loop's shortest testbench and its loop gain were also run once outside CI with the passives against the transistors at 3.0 V, and at 15 and 20 uA of ambient light. Up to 15 uA the loop tracks and meets its rows there. At 20 uA it does not, because the source's limiter of about 15 uA bounds it (`doc/design_notes.md`).
+
+Six planted faults are caught: A1 taking its output on the sense side (schematic and layout of input_stage, caught by `input_at_vref`), crossed select lines in the trim DAC (schematic and layout, caught by the model's `model_trim_residual`), the ambient loop's OTA inputs swapped (schematic and layout of ambient_loop, caught by `alc_residual_1ua`), the sequencer synchronising the fall of enable (caught by `sequencer_bench`), a unit of follower_n's sink left open in its layout (caught by lvs in `signoff/follower_n.toml`) and follower_n's gate lines crossed in the macro (caught by lvs in `signoff/sutiva_macro.toml`).
+
+Each leaf cell also has a configuration of kind analog of its own (`signoff/CELL.toml`), with drc (the kit's KLayout deck), lvs (Magic and netgen), pex and one row on a testbench of that cell alone at tt, ss, -20 C and ff, 85 C. All seven ended in SIGNOFF PASS in the same CI run.
 
 | Cell | Size | Row | Limit | Worst, extracted |
 |---|---|---|---|---|
-| input_stage | 83.0 x 28.7 um | phase margin of the boosted loop with 2 pF (`boost`) | 45 deg at least | 66.2 deg, ff, 85 C |
+| input_stage | 83.0 x 28.7 um | phase margin of the boosted loop with 2 pF (`boost`) | 45 deg at least | 66.1 deg, ff, 85 C |
 | follower_p | 44.4 x 20.4 um | overshoot of the cascode current (`follow_p`) | 15% at most | 5.8%, ff, 85 C |
-| follower_n | 32.4 x 34.8 um | overshoot of the output current (`follow_n`) | 15% at most | 1.6%, ff, 85 C |
-| bias | 132.8 x 32.1 um | latest gate line within 1% of final 1 us after pd_bias, with the channel's gate load and the macro's wires (`bias_lines`) | 1 us at most | 0.97 us, ff, 85 C |
+| follower_n | 32.4 x 34.8 um | overshoot of the output current (`follow_n`) | 15% at most | 0.7%, ff, 85 C |
+| bias | 132.8 x 32.1 um | latest gate line within 1% of final 1 us after pd_bias, with the channel's gate load and the macro's wires (`bias_lines`) | 1 us at most | 0.95 us, ff, 85 C |
 | level_shifter | 18.1 x 12.5 um | delay from a to y at vddl 1.08 V, with the pd_in and en_in switch gates (`shift`) | 50 ns at most | 6.2 ns, ss, -20 C |
 | trim_dac | 55.1 x 34.1 um | every step over codes 1 to 15 of both signs (`dac_steps`) | 36 to 44 nA | 39.06 to 40.65 nA, ss, -20 C and ff, 85 C |
+| ambient_loop | 83.4 x 59.3 um | droop of the held current over 100 us from the hold node's DC leakage at 1, 6 and 11 uA (`alc_hold`), and that leakage's direction | 5 nA at most, towards vdd | 0.22 nA and 0.39 pA towards vdd, ff, 85 C |
 
-![Layout of the six leaf cells](doc/plots/layout.png)
+![Layout of the seven leaf cells](doc/plots/layout.png)
 
 ## Hard macro
 
@@ -91,13 +115,13 @@ Positions are those of the pin's centre line from the macro's lower left corner,
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| -3 dB bandwidth with 2 pF at 0, 1 and 2 uA (`macro_ac`) | 1 MHz at least | 8.65 MHz (9.21 MHz at tt, 8.74 MHz at ss, -20 C) | ff, 85 C | extracted macro |
+| -3 dB bandwidth with 2 pF at 0, 1 and 2 uA (`macro_ac`) | 1 MHz at least | 8.15 MHz (8.78 MHz at tt, 8.44 MHz at ff, 85 C) | ss, -20 C | extracted macro |
 
 Its planted fault types the access points of follower_n's nbias and pbias pins the wrong way round in `layout/sutiva.py`, and lvs catches it. The capacitance of the wires between the blocks in the macro's extraction, less the leaves' own, is written by `layout/wire_loads.py` (`make wire-loads`) into `spice/wire_loads.spice`, which every row of `signoff/sutiva.toml` uses. The macro's schematic `sutiva` holds the channel `sutiva_channel` alone, because lvs takes no ideal element, and the testbenches simulate `sutiva_wired`, the channel with those wire loads.
 
 ![Layout of the whole macro](doc/plots/macro.png)
 
-The clean-clone CI run above took 14 minutes 47 seconds and 80 core-minutes on 8 cores, with the macro's configuration in 20 seconds of it, against 15 minutes 29 seconds and 86 core-minutes before the macro was drawn. Two earlier clean-clone runs of the same circuits gave the same values in 15 minutes 38 seconds and 15 minutes 30 seconds. All 324 trim runs started every operating point from its node sets, with none in gmin stepping. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason, and CI prints it first.
+The clean-clone CI run above took 25 minutes 55 seconds and about 175 core-minutes on 8 cores, against 14 minutes 47 seconds and 80 core-minutes before the ambient loop. All 324 trim runs started every operating point from its node sets, with none in gmin stepping. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason, and CI prints it first.
 
 ## Not built, and why
 

@@ -238,7 +238,7 @@ The first ambient loop parked its OTA's output at vdd through a weak PMOS while 
 
 ## Ambient loop margin lost at out
 
-The first ambient loop (4 pF, the source 24/4 um, no resistor at the hold capacitor) gave 29.0 degrees of phase margin at ss, -20 C with 10 uA of ambient light and 47.9 degrees at tt, at f_u of 1.25 and 0.98 MHz (alc_loop testbench, ambient_loop schematic, the other leaves extracted). The OTA's input pair (two 320 um2 gates, for its offset) loads out through the sense switch while tracking and moves the output pole from about 12 MHz to about 3 MHz. A quarter of the pair's area gave 60.2 degrees and a ninth of the mirror's 37.3 degrees, so the pair's gate is the cause, and its area is set by the offset. The fix keeps the pair: the source is now 8 um long (a lower gm at 11 uA, and less flicker noise), a 26 kOhm rppd in series with the hold capacitor puts a zero near 1 MHz, and the capacitor is 6 pF, which moves the whole loop down. 35 kOhm gave less margin (57.9 degrees with 4 pF), because the flat gain above the zero pushed the crossing up. A rppd in series with the source to compress gm over the current range left the OTA without headroom at ss, -20 C and 11 uA (47 dB of loop gain, 51.4 degrees). With the fix the margin at ss, -20 C is 75.2 degrees at 10 uA and 83.8 degrees at 0 uA, and a 1 to 6 uA step settles within 40 nA in 2.7 us at ff, 85 C, where the loop is slowest.
+The first ambient loop (4 pF, the source 24/4 um, no resistor at the hold capacitor) gave 29.0 degrees of phase margin at ss, -20 C with 10 uA of ambient light and 47.9 degrees at tt, at f_u of 1.25 and 0.98 MHz (alc_loop testbench, ambient_loop schematic, the other leaves extracted). The OTA's input pair (two 320 um2 gates, for its offset) loads out through the sense switch while tracking and moves the output pole from about 12 MHz to about 3 MHz. A quarter of the pair's area gave 60.2 degrees and a ninth of the mirror's 37.3 degrees, so the pair's gate is the cause, and its area is set by the offset. The fix keeps the pair: the source is now 8 um long (a lower gm at 11 uA, and less flicker noise), a 26 kOhm rppd in series with the hold capacitor puts a zero near 1 MHz, and the capacitor is 6 pF, which moves the whole loop down. 35 kOhm gave less margin (57.9 degrees with 4 pF), because the flat gain above the zero pushed the crossing up. A rppd in series with the source to compress gm over the current range left the OTA without headroom at ss, -20 C and 11 uA (47 dB of loop gain, 51.4 degrees). With the fix the margin at ss, -20 C is 75.2 degrees at 10 uA and 83.8 degrees at 0 uA on the schematic. In the clean-clone CI run, with every cell extracted and the 40 um pair below, the worst margin is 68.7 degrees (ss_cold, 10 uA), and a 1 to 6 uA step settles within 40 nA in 2.7 us at most.
 
 ## Offset of the ambient loop's OTA
 
@@ -279,3 +279,16 @@ With the macro drawn, its own configuration and its wire loads, the clean-clone 
 | model | 5 | 3.0 | 0.7 |
 
 The macro's own ac testbench took 0.3 core-minutes at its three corners. No run on 2 cores was timed.
+
+With the ambient loop, its eight testbenches, the model's loop and the planted fault of its OTA, the clean-clone CI run (`bash .ci/run` in a fresh clone beside the lock) took 25 minutes 55 seconds and about 175 core-minutes on 8 cores, against 14 minutes 47 seconds and 80 core-minutes before. `signoff/sutiva.toml` took 18.7 minutes for its 43 rows and 5.5 minutes for its four planted faults, of which the OTA's rebuilds the layout and reruns the 1 uA residual at the five corners. 246 unit tests passed, and every configuration ended in SIGNOFF PASS. All 324 trim runs printed `gmin_points = 0` after `make trim-start` on a trim run at tt of the new top level. The five slowest testbenches, in core-minutes:
+
+| Testbench | Core-minutes |
+|---|---|
+| trim (324 runs) | 36.6 |
+| alc_residual_5ua (24 mismatch runs) | 17.6 |
+| alc_residual (four levels at five corners) | 12.8 |
+| wake | 12.1 |
+| model | 10.2 |
+
+About 4.5 s of each ambient run goes into every whole-chip operating point in gmin stepping, and 8 to 20 s into each sweep for the tracking level, most of it where the output clips. The 30 minutes leave about 4 minutes for the bandwidth select.
+
