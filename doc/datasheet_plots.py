@@ -446,25 +446,24 @@ def power_of_ten(value):
     return f"{value / 10 ** exponent:.1f} x 10^{exponent}"
 
 
-def characteristics_table(values, run):
-    lines = [f"From {run}. The source column says what was simulated: the extracted layouts of the seven "
-             "leaf cells, joined by the wire loads between blocks that the macro's extraction gives, or the "
-             "Python model fitted to those blocks.", "",
-             "| Parameter | Conditions | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
-    for row, parameter, conditions, source in CHARACTERISTICS:
+def rows_table(values, introduction, rows):
+    """A table of the rows' least, typical and greatest values, below its introduction."""
+    lines = [introduction, "", "| Parameter | Conditions | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
+    for row, parameter, conditions, source in rows:
         least, typical, greatest, unit = spread(values, row)
         lines.append(f"| {parameter} | {conditions} | {number(least)} | {number(typical)} | {number(greatest)} | {unit} | {source} |")
     return lines
+
+
+def characteristics_table(values, run):
+    return rows_table(values, f"From {run}. The source column says what was simulated: the extracted layouts of the seven "
+                      "leaf cells, joined by the wire loads between blocks that the macro's extraction gives, or the "
+                      "Python model fitted to those blocks.", CHARACTERISTICS)
 
 
 def ambient_table(values, run):
-    lines = [f"From {run}, at the five corners unless the conditions name fewer. The source column says what "
-             "was simulated, as in the characteristics above.", "",
-             "| Parameter | Conditions | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
-    for row, parameter, conditions, source in AMBIENT:
-        least, typical, greatest, unit = spread(values, row)
-        lines.append(f"| {parameter} | {conditions} | {number(least)} | {number(typical)} | {number(greatest)} | {unit} | {source} |")
-    return lines
+    return rows_table(values, f"From {run}, at the five corners unless the conditions name fewer. The source column "
+                      "says what was simulated, as in the characteristics above.", AMBIENT)
 
 
 def pulse_table(values, run):
