@@ -248,6 +248,12 @@ The OTA's offset over 40 mismatch samples at tt (the cell alone, out swept acros
 
 With the loop tracking, the whole-chip operating point failed at 10 uA of ambient light in every stepping method, with or without a node set on the held gate, because the loop's DC gain is that of an integrator. The ambient testbenches therefore find the tracking level first: the held gate is tied to a source, whose DC sweep finds the level where the OTA's output current is zero. The loop-gain and sampled-error testbenches keep the gate on that source through 1 TH, a short at DC and open from 10 Hz, and the held-state testbenches force it through 1 nH. The transients start from the same level through a switch that opens at 1 ns.
 
+## Drawing the ambient loop
+
+`signoff extract` of the first drawing of ambient_loop ran into its 15-minute time-out, with Magic stalled in ext2spice, because two Metal3 spines stood 0.04 um apart (also a drc error); moving one fixed both. The first drawing's drc also found pSD spacing errors between the small PMOS devices, fixed with one implant box a row, and a few Metal1 and TopMetal1 errors at vias. Ties that met only through the well or the substrate are joined in metal. The six hold capacitor units lie in one block of 3 by 2 over the cell, OTA pair included, because a block beside the devices would have made the cell about 58 by 130 um; the kit's deck has no rule against a MIM over active devices.
+
+In the macro, the first out sense track at y = 78.3 um overlapped follower_n's vdd stub at 78.2 um and shorted vdd to out in lvs; the track runs at 79.1 um. The wider cell pushed the trim DAC from x = 66.7 to 94.6 um, where its output reaches `in` along the ambient loop's track, and two of its stubs first landed on bias's vddl and pd_bias lines; the position clears both by only about 0.2 um, which a comment in `layout/sutiva.py` states. The macro is 248 x 168 um, 28 um taller than before. The wire loads changed with it (`make wire-loads`): in from 18.8 to 31.3 fF, out from 5.9 to 19.3 fF, nbias from 27.5 to 34.0 fF, pbias from 35.8 to 45.7 fF and force from 32.4 to 50.1 fF. With these loads and the loop's devices on in and out, the channel's worst bandwidth with 2 pF fell from 7.60 to 7.26 MHz (ss_hot), the macro's from 8.65 to 8.15 MHz (now at ss_cold), and the bias lines settle in 0.95 us at ff, 85 C against 1 us.
+
 ## Ambient loop at the corner crossings and in bright light
 
 The loop's shortest testbench (alc_residual_1ua) and its loop gain (alc_loop) were run once outside CI, with every cell extracted, where the specification's ranges cross. ss transistors with bcs passives at -20 C and 3.0 V gave a residual of 9.5 nA at 1 uA and phase margins of 81.7 and 74.5 degrees at 0 and 10 uA. ff transistors with wcs passives at 85 C and 3.0 V gave 8.9 nA and 84.7 and 79.5 degrees. At 15 uA of ambient light the loop tracked at tt and at both crossings, with margins of 77.5 to 81.8 degrees and a residual of 8.0 to 10.2 nA including the droop. At 20 uA neither testbench found a tracking level, at any of the three. The source's limiter caps it at about 15 uA, below the 21 uA that 20 uA of light and the 1 uA pedestal need, so the loop rests at the limit and out stays below vload by the excess through the load. The limiter is the plan's, to bound the source whatever the held gate does, and 20 uA is the plan's goal beyond its 10 uA. The runs used a scratch configuration with those corners, outside the repository.
