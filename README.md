@@ -1,6 +1,6 @@
 # Sutiva
 
-Sutiva is the photodiode current-input front end of a wearable pulse-oximetry and photoplethysmography chip on IHP SG13G2. It converts a photocurrent of 0 to 2 uA into a voltage across a 100 kOhm load, a transimpedance of 100 dBOhm, while the photodiode sees an input resistance well under an ohm. The input is a gm-boosted common-gate stage: a high-gain amplifier A1 drives the gate of the common-gate device M12, so the input resistance falls as 1/(A1 gm12) and the photodiode's junction capacitance no longer sets the bandwidth. A P-type and an N-type regulated-cascode current follower carry the signal current to the load. The macro powers down between LED pulses, and a SystemVerilog sequencer wakes it in a fixed order.
+Sutiva is the photodiode current-input front end of a wearable pulse-oximetry and photoplethysmography chip on IHP SG13G2. It converts a photocurrent of 0 to 2 uA into a voltage across a 100 kOhm load, a transimpedance of 100 dBOhm, while the photodiode sees an input resistance well under an ohm. The input is a gm-boosted common-gate stage: a high-gain amplifier A1 drives the gate of the common-gate device M12, so the input resistance falls as 1/(A1 gm12) and the photodiode's junction capacitance no longer sets the bandwidth. A P-type and an N-type regulated-cascode current follower carry the signal current to the load. The macro powers down between LED pulses, and a SystemVerilog sequencer wakes it in a fixed order. An ambient-light cancellation loop around the input stage samples the daylight photocurrent (up to 10 uA) while the LEDs are off and holds a current that cancels it while they are on.
 
 Every device is an sg13_hv MOS transistor on a 3.3 V supply, and the 1.2 V control pins are shifted up inside the macro. The circuit follows the reference paper on a gm-boosted common-gate transimpedance amplifier with ohmic input resistance for biomedical applications (its section 2 and Figs. 3 and 4), moved from a split 1.8 V supply to a single 3.3 V supply with the input held at a reference level vref.
 
