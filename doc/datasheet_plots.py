@@ -193,8 +193,13 @@ def new_figure(rows=1, columns=1, **options):
 
 def finish(figure, source, out):
     """Name the script and the folder read, and write the figure."""
+    save(figure, f"{SCRIPT} from {run_name(source)}, made by {MADE_BY}", out)
+
+
+def save(figure, note, out):
+    """Write the figure with its note along the bottom."""
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.text(0.01, 0.01, f"{SCRIPT} from {run_name(source)}, made by {MADE_BY}", fontsize=5, color="0.4")
+    figure.text(0.01, 0.01, note, fontsize=5, color="0.4")
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
     print(f"datasheet: wrote {shown(out)}")
@@ -218,12 +223,7 @@ def plot_alc_timing(root, plots):
     axis.set_xlabel("time (us), for example", fontsize=8)
     axis.set_title("One frame with the ambient loop", fontsize=9)
     axis.tick_params(labelsize=7)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.text(0.01, 0.01, f"{SCRIPT}, drawn from the sequence in the datasheet, not simulated", fontsize=5, color="0.4")
-    out = Path(plots) / "alc_timing.png"
-    figure.savefig(out, dpi=DPI)
-    plt.close(figure)
-    print(f"datasheet: wrote {shown(out)}")
+    save(figure, f"{SCRIPT}, drawn from the sequence in the datasheet, not simulated", Path(plots) / "alc_timing.png")
 
 
 def plot_pulse(root, plots):
