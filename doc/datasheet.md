@@ -190,7 +190,7 @@ You use it in each frame as follows:
 1. Keep `alc_en` high. Raise `enable` and wait for `valid` as without the loop.
 2. With the LEDs off, raise `sample` for the ambient phase. It must stay high for at least the acquisition time below (5 us for a change of ambient light of 5 uA). The first frame after power-up, with the hold capacitor empty, needs up to 20 us.
 3. Lower `sample`, then turn the LED on and sample `out` against `vload` as usual. The held current stays within the residual below for 100 us.
-4. Lower `enable` after the last sample. The hold capacitor keeps its charge through power-down, so the next ambient phase only tracks the change of ambient light. At 85 C its leakage lowers the held current, by about 0.2 nA in 100 us, so a long power-down leaves the loop under-cancelled. At 27 C and below the leakage is under 0.06 pA of either sign, at most about 0.2 nA of held current in a millisecond.
+4. Lower `enable` after the last sample. The hold capacitor keeps its charge through power-down, so the next ambient phase only tracks the change of ambient light. At 85 C its leakage lowers the held current, by 0.22 nA in 100 us (`alc_droop` on the extracted ambient_loop alone, `signoff run signoff/ambient_loop.toml` in the same CI run), so a long power-down leaves the loop under-cancelled. At 27 C and below the leakage is under 0.06 pA of either sign (alc_hold testbench on the cell's schematic), at most about 0.2 nA of held current in a millisecond.
 
 The loop tracks only while `alc_en` and `sample` are high and `pd_in` and `pd_out` are released. With `alc_en` low, the source and the sink are open, the OTA is off and the hold capacitor keeps its charge. The OTA's input at `out` is connected only while tracking, so the loop adds nothing to `out` while it is off or holding, and every figure of the characteristics above holds with `alc_en` low.
 

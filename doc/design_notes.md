@@ -248,6 +248,12 @@ The OTA's offset over 40 mismatch samples at tt (the cell alone, out swept acros
 
 With the loop tracking, the whole-chip operating point failed at 10 uA of ambient light in every stepping method, with or without a node set on the held gate, because the loop's DC gain is that of an integrator. The ambient testbenches therefore find the tracking level first: the held gate is tied to a source, whose DC sweep finds the level where the OTA's output current is zero. The loop-gain and sampled-error testbenches keep the gate on that source through 1 TH, a short at DC and open from 10 Hz, and the held-state testbenches force it through 1 nH. The transients start from the same level through a switch that opens at 1 ns.
 
+## Ambient testbenches and the model's OTA
+
+ngspice 45 treats a voltage-controlled switch as open in an AC analysis, so the residual testbench's droop runs force the held level through a resistor of 1e18 Ohm that they set to 1 Ohm, beside the switch that starts the transients. A DC sweep before the transient used up the d_cosim sequencer of the ambient wake-up testbench ("VVP simulation has already run"), so that testbench leaves the sequencer out while it finds the tracking level, with the pd pins held low, and resets with it in. The first operating point of an upward sweep of the held level (0.8 V, the source at its limiter, no light) was lost at tt in the residual testbench after about 90 s of stepping, and its sweeps now run down from vdd - 0.3 V. In the residual at 1 uA, a loop with its OTA's inputs swapped could sit still on its own unstable balance and pass, so that testbench reaches 1 uA by a 50 nA fall of the light while tracking.
+
+Once the OTA's mirror was stacked, the model took the OTA as one pole fitted to its phase at 1 MHz and gave an f_u of 1.03 MHz against the transistors' 0.887 MHz at ss, -20 C with 10 uA (16.1% against 15%). The OTA's output falls towards half its DC value as the mirrored half drops out, and its pair lags as well, so the model now takes gm_ota (1 + M(s)) / 2 with the mirror's pole in M(s) and one more pole on the whole, both fitted to magnitude and phase from 0.3 to 3 MHz. The difference is now under 1.6% at every corner.
+
 ## Drawing the ambient loop
 
 `signoff extract` of the first drawing of ambient_loop ran into its 15-minute time-out, with Magic stalled in ext2spice, because two Metal3 spines stood 0.04 um apart (also a drc error); moving one fixed both. The first drawing's drc also found pSD spacing errors between the small PMOS devices, fixed with one implant box a row, and a few Metal1 and TopMetal1 errors at vias. Ties that met only through the well or the substrate are joined in metal. The six hold capacitor units lie in one block of 3 by 2 over the cell, OTA pair included, because a block beside the devices would have made the cell about 58 by 130 um; the kit's deck has no rule against a MIM over active devices.
