@@ -488,3 +488,10 @@ does not run. It changed no part of the architecture.
        (``gmin_points``), and ``make trim-start`` is rerun after the wire
        loads change.
      - The count in the final clean-clone CI run, in the design notes.
+   * - N5
+     - moderate
+     - The power-down account took the sequencer's leakage from the slow-hot
+       and fast-cold libraries; at ff, 85 C its cells leak more, and the
+       stretch limit is missed.
+     - The documents state the miss.
+     - No run: the cosimulated sequencer draws nothing.

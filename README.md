@@ -44,7 +44,7 @@ The figures below come from the clean-clone CI run of 2026-12-25 (`bash .ci/run`
 | Pulse settling to 1% after a 1 uA step with 2 pF | 1 us at most | 0.30 us | ss, 85 C | extracted leaves |
 | Pulse overshoot with 2 pF (stretch, a design target) | 15% at most | 20.1%, missed at tt and both ff corners | ff, 85 C | extracted leaves |
 | Active power | 200 uW at most | 117.5 uW | tt | extracted leaves |
-| Power-down current at 85 C (stretch) | 100 nA at most | 20.5 nA, and about 79 nA more in the sequencer | ff, 85 C | extracted leaves, and the flow's estimate |
+| Power-down current at 85 C (stretch) | 100 nA at most | 20.5 nA in the macro, and missed at ff, 85 C with the sequencer counted | ff, 85 C | extracted leaves, and the flow's estimate |
 | Trim step, DNL and settling | 36 to 44 nA, 0.5 LSB, 1 us | 40.15 nA, 0.042 LSB, 0.23 us | ff, 85 C and ss, 85 C | extracted leaves |
 | vddl absent: every pd asserted, and the trim, alc_en and sample at zero, from both latch starts | met | met | ss, -20 C and ff, 85 C | extracted leaves |
 | Model bandwidth against the transistors, 1 uA, 2 pF | 15% at most | 6.9% (1.7% at ss, 85 C) | ff, 85 C | model |
@@ -53,7 +53,7 @@ The figures below come from the clean-clone CI run of 2026-12-25 (`bash .ci/run`
 | Sequencer testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | logic |
 | Sequencer slack with a 5% derate (setup, hold) and route violations | 0 at least, 0 | 78.5 ns, 0.130 ns, 0 | OpenROAD flow | logic |
 
-The power-down row counts the vdd, vddl and iref pins in ngspice, where the d_cosim sequencer draws nothing. The flow bench adds an estimate of the sequencer's idle current from the leakage in OpenROAD's power report: 78.6 nA with the slow library (1.08 V, 125 C) and 40.3 nA with the fast one (1.32 V, -40 C). With the 20.5 nA above, the power-down account comes to about 99 nA against the stretch limit of 100 nA. The model's noise at 100 kHz with 2 pF agrees with the noise testbench within 1% at tt and ff, 85 C, and the noise testbench lists its five largest contributors at each corner. `make offset-spread` gave a sigma of 71.5 nA for the offset at code 0 over 50 samples at tt before the ambient loop was added. The loop's devices change every device's mismatch draw, so the 12 samples of the offset row are new ones.
+The power-down row counts the vdd, vddl and iref pins in ngspice, where the d_cosim sequencer draws nothing. The flow bench adds an estimate of the sequencer's idle current from the leakage in OpenROAD's power report: 78.6 nA with the slow library (1.08 V, 125 C) and 40.3 nA with the fast one (1.32 V, -40 C). Neither library is fast and hot, where the sequencer's cells leak most, and with the sequencer counted the power-down current misses the stretch limit of 100 nA at ff, 85 C. The model's noise at 100 kHz with 2 pF agrees with the noise testbench within 1% at tt and ff, 85 C, and the noise testbench lists its five largest contributors at each corner. `make offset-spread` gave a sigma of 71.5 nA for the offset at code 0 over 50 samples at tt before the ambient loop was added. The loop's devices change every device's mismatch draw, so the 12 samples of the offset row are new ones.
 
 ### Ambient-light cancellation
 

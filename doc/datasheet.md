@@ -77,7 +77,7 @@ From the sign-off run of 2026-12-25 (`signoff run signoff/sutiva.toml`, as .ci/r
 | Offset left by the trim procedure | over the trim range | 20.348 | 20.404 | 20.536 | nA | model |
 <!-- end characteristics -->
 
-The power-down current counts the `vdd`, `vddl` and `iref` pins. The sequencer's own idle current comes on top. It is an estimate that the flow bench of the same run takes from the leakage in OpenROAD's power report of the routed sequencer, not a simulation: about 79 nA with the slow library (1.08 V, 125 C) and 40 nA with the fast library (1.32 V, -40 C). Neither library lies at 85 C, so you should read the sum with the power-down figure as a rough guide.
+The power-down current counts the `vdd`, `vddl` and `iref` pins. The sequencer's own idle current comes on top. It is an estimate that the flow bench of the same run takes from the leakage in OpenROAD's power report of the routed sequencer, not a simulation: about 79 nA with the slow library (1.08 V, 125 C) and 40 nA with the fast library (1.32 V, -40 C). Neither library lies at fast process and 85 C, where the cells leak most, and with the sequencer counted the power-down current misses the stretch limit of 100 nA at ff, 85 C.
 
 ### Transimpedance and noise
 

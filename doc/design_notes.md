@@ -188,7 +188,7 @@ A slower A1 lowers the overshoot, but the zero then lies close to the closed-loo
 
 ## Sequencer idle current
 
-The flow's power report gives the routed sequencer a leakage of 85 nW with the slow library (1.08 V, 125 C) and 53 nW with the fast one (1.32 V, -40 C), or 79 nA and 40 nA from vddl. With the 19.4 nA of the power-down row at ff, 85 C, the estimate comes to about 98 nA against the stretch limit of 100 nA. Neither library lies at 85 C, and OpenSTA averages the leakage over the logic states, so the figure is an estimate only.
+The flow's power report gives the routed sequencer a leakage of 85 nW with the slow library (1.08 V, 125 C) and 53 nW with the fast one (1.32 V, -40 C), or 79 nA and 40 nA from vddl. Neither library is fast and hot, where the sequencer's cells leak most, and with the sequencer counted the power-down current misses the stretch limit of 100 nA at ff, 85 C. OpenSTA averages the leakage over the logic states, so these figures are estimates only.
 
 ## Parallel draws deleting the kit's temp files
 
