@@ -302,5 +302,5 @@ With the ambient loop, its eight testbenches, the model's loop and the planted f
 | wake | 12.1 |
 | model | 10.2 |
 
-About 4.5 s of each ambient run goes into every whole-chip operating point in gmin stepping, and 8 to 20 s into each sweep for the tracking level, most of it where the output clips. A second clean-clone run on the final commit, after only documents and the datasheet script had changed, gave the same figures in 28 minutes 25 seconds (20.1 minutes for the rows and 6.3 for the faults), so the run time moves by about 10% from run to run. The 30 minutes leave between 1.5 and 4 minutes for the bandwidth select, which must therefore bring its own cut, for example node sets for the ambient testbenches' operating points.
+About 4.5 s of each ambient run goes into every whole-chip operating point in gmin stepping, and 8 to 20 s into each sweep for the tracking level, most of it where the output clips. A second clean-clone run on the final commit, after only documents and the datasheet script had changed, gave the same figures in 28 minutes 25 seconds (20.1 minutes for the rows and 6.3 for the faults). A third, after a change to documents alone, gave the same figures and the same datasheet tables and plots in 32 minutes 35 seconds and about 200 core-minutes (22.9 minutes for the rows and 7.5 for the faults), in a clone with no lock beside it, so the lock check did not run. The run time thus moves by up to a quarter from run to run, and the same code runs over the 30 minutes at times. The bandwidth select must therefore bring its own cut, for example node sets for the ambient testbenches' operating points.
 
