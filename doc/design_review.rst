@@ -495,3 +495,13 @@ does not run. It changed no part of the architecture.
        stretch limit is missed.
      - The documents state the miss.
      - No run: the cosimulated sequencer draws nothing.
+   * - N6
+     - moderate
+     - In the bias cell's small NMOS row, parts of the cascode and of the
+       first diode lay more than 20 um from a substrate tie (LU.b), in the
+       cell and in the macro; the kit's deck passes an N+ area of which any
+       part is within reach.
+     - A third substrate tie between the cascode and the first diode.
+     - No check in CI: the specification's LU.b script is in
+       ``signoff/pending``. A KLayout probe, not committed, found no part
+       out of reach in any drawn cell or the macro.

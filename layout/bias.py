@@ -202,6 +202,14 @@ def small_devices(top, below, above):
     for x in (6.4, 62.8):
         tie = cells.ptap(top, Box(x, SMALL_ROW, x + 0.5, SMALL_ROW + 2.0))
         below.drop(top, "vss", middle(tie), tie.bottom + 0.1)
+
+    # a third substrate tie in the gap between the cascode and the first diode, so that every part of the
+    # 22 um cascode and of both diodes lies within 20 um of a tie (LU.b); the nbias unit's drain under the
+    # gap takes Metal1, so the tie reaches its vss track by a Metal3 spine
+    tie = cells.ptap(top, Box(34.62, SMALL_ROW, 35.12, SMALL_ROW + 2.0))
+    x = middle(tie)
+    via(top, x, level(tie), "Metal1", "Metal3")
+    spine(top, x, level(tie), below.spine(top, "vss", x))
     for x in (79.8, 102.2, 130.8):
         tie = cells.ntap(top, Box(x, SMALL_ROW, x + 0.5, SMALL_ROW + 2.0))
         below.drop(top, "vdd", middle(tie), tie.bottom + 0.1)

@@ -5,7 +5,7 @@
 .param wire_d=2.749f
 .param wire_n=5.760f
 .param wire_out=19.288f
-.param wire_nbias=34.016f
-.param wire_pbias=45.650f
+.param wire_nbias=34.185f
+.param wire_pbias=45.632f
 .param wire_pcas=10.676f
 .param wire_force=50.064f

@@ -125,7 +125,7 @@ The clean-clone CI run above took 25 minutes 55 seconds and about 175 core-minut
 
 ## Not built, and why
 
-- The specification's own script for LU.b and the wide-metal spacing rules is not written. signoff's drc check runs the kit's KLayout deck, which holds both rules, and the project writes no check that signoff makes.
+- The specification's own script for LU.b and the wide-metal spacing rules is not written. signoff's drc check runs the kit's KLayout deck, which holds both rules, and the project writes no check that signoff makes. The deck's LU.b flags an N+ area only when no part of it lies within 20 um of a substrate tie, so an area partly out of reach passes it, while the specification asks it of every part; that part of the rule has no check in CI.
 - The kit's KLayout LVS deck is not run. signoff's lvs check makes the match with Magic and netgen, for the same reason.
 - The pulse overshoot with 2 pF misses its design target of 15% at tt and at both ff corners. The row is a stretch row. The overshoot is the zero of the input's current division at A1's unity-gain frequency, and a slower A1 trades it for a slow tail and less bandwidth (`make a1-sweep`, figures in `doc/design_notes.md`), so A1 is kept.
 - The node shunt of 1 TOhm stays in `signoff/sutiva.toml`, because the vddl detector's stack needs a pull-down that no drawable device gives without changing the detector (`doc/design_notes.md`).

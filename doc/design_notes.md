@@ -148,6 +148,10 @@ With the first drawn level shifter, and bias and the trim DAC still schematic, o
 
 The first trim DAC layout failed lvs with the sink mirror's gate shorted to its output, which came from a GDS left over from an earlier version of the script, and a fresh drawing matched. drc then found contacts too near the gate (Cnt.f, Gat.d), an n-well without a tie within reach at the top of the cell (LU.a, fixed with a tie along the top), a Via1 enclosure (V1.b) and two Activ widths and spacings (Act.a, Act.b). The cell's step testbench lost its operating points at the sinking codes, where the mirror carries no current at code 0, and it sets the same 1 TOhm node shunt as the channel.
 
+## Substrate ties of the bias cell's small row
+
+The small NMOS row of the bias cell had its substrate ties at x = 6.4 and 62.8 um only, and the nbias units' tie lies 20.75 um below the row's top half. So the right end of the cascode (x = 26.9 to 34.1 um) and the left of the first diode (x = 35.6 to 42.8 um) lay more than 20 um from any tie, which breaks LU.b as the specification states it, also in the macro. The kit's deck passed both, because it flags an N+ area only when no part of it is within reach. A third tie now sits in the 1.5 um gap between the cascode and the first diode, and reaches the vss track by a Metal3 spine, since the nbias unit's drain below takes Metal1 there. The cell's size is unchanged. A probe in KLayout (N+ Activ outside NWell, less the ties grown by 20 um) then found no part out of reach in any drawn cell or in the macro; the probe is not committed and is not the specification's script, which is still not built. The wire loads moved with the macro's extraction (`make wire-loads`): nbias from 34.02 to 34.19 fF and pbias from 45.65 to 45.63 fF.
+
 ## A1 is no two-pole amplifier
 
 The first model took A1 as two poles, with the second placed from A1's phase at unity gain. At tt that phase is -86.7 degrees, less lag than one pole gives, because the nulling resistor puts a zero below the second pole, so no second pole fits. A1 is now a first pole, a second pole and a zero, and the last two are fitted to the measured transfer from 0.1 to 12 times the unity-gain frequency. The fit is made on gm12 (1 + A1) as the drain current that in and ins move together, not on A1 alone, because M12's own transfer from in is not flat above 1 MHz. The bandwidth error fell from 9.3% to 4.4% at tt. Over the corners it is 2.9 to 7.5% (model bench, extracted core), so ff, 85 C and ss, -20 C lie above the 5% aimed at. What is left comes mostly from taking the load as one pole.
