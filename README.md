@@ -70,7 +70,7 @@ The rows of the ambient loop are the project's own, with the limits of the plan,
 | Current gain of a 0 to 2 uA signal with 5 uA held | 0.97 to 1.03 | 0.99999 | ss, 85 C | extracted leaves |
 | Input noise at 100 kHz, 2 pF, 10 uA held | 5 pA/rtHz at most | 3.41 pA/rtHz | ff, 85 C | extracted leaves |
 | Sampled error of the held current at 10 uA, an estimate from .noise, tt and ss, 85 C | 10 nA rms at most | 5.25 nA | tt | extracted leaves |
-| Wake-up with 5 uA held, enable to out within 1% | 5 us at most | 3.78 us | ff, 85 C | extracted leaves |
+| Wake-up with 5 uA held, enable to out within 1% | 5 us at most | 3.77 us | ff, 85 C | extracted leaves |
 | out above and below vload through that wake-up and power-down | 100 mV, 400 mV at most | 57 mV, 293 mV | ff, -20 C and ss, -20 C | extracted leaves |
 | Power with 10 uA held | 200 uW at most | 157.1 uW | tt | extracted leaves |
 | Droop over 100 us of holding, from the DC leakage at 1, 6 and 11 uA, ambient_loop alone | 5 nA at most | 0.22 nA | ff, 85 C | extracted ambient_loop |
@@ -121,7 +121,7 @@ Its planted fault types the access points of follower_n's nbias and pbias pins t
 
 ![Layout of the whole macro](doc/plots/macro.png)
 
-The clean-clone CI run above took 25 minutes 55 seconds and about 175 core-minutes on 8 cores, against 14 minutes 47 seconds and 80 core-minutes before the ambient loop. A second clean-clone run on the final commit, after only documents and the datasheet script had changed, gave the same figures in 28 minutes 25 seconds, and a third, after a change to documents alone, in 32 minutes 35 seconds, over the specification's aim of 30 minutes. All 324 trim runs started every operating point from its node sets, with none in gmin stepping. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason, and CI prints it first.
+The clean-clone CI run above took 25 minutes 55 seconds and about 175 core-minutes on 8 cores, against 14 minutes 47 seconds and 80 core-minutes before the ambient loop. A second clean-clone run on the final commit, after only documents and the datasheet script had changed, gave the same figures in 28 minutes 25 seconds, a third, after a change to documents alone, in 32 minutes 35 seconds, over the specification's aim of 30 minutes, and a fourth, after the bias cell's third substrate tie, in 70 minutes 33 seconds, with the same figures within 0.2%. In that fourth run the wake testbench took over 2.5 times its earlier time, and outside CI its run at tt took 412 s on the commit before the tie and 395 s on the commit with it, side by side on the same machine, so the machine ran slower, not the circuit. All 324 trim runs started every operating point from its node sets, with none in gmin stepping. No run on 2 cores was timed. `signoff/pending` lists what is not built or not met, with its reason, and CI prints it first.
 
 ## Not built, and why
 
