@@ -306,5 +306,17 @@ With the ambient loop, its eight testbenches, the model's loop and the planted f
 | wake | 12.1 |
 | model | 10.2 |
 
-About 4.5 s of each ambient run goes into every whole-chip operating point in gmin stepping, and 8 to 20 s into each sweep for the tracking level, most of it where the output clips. A second clean-clone run on the final commit, after only documents and the datasheet script had changed, gave the same figures in 28 minutes 25 seconds (20.1 minutes for the rows and 6.3 for the faults). A third, after a change to documents alone, gave the same figures and the same datasheet tables and plots in 32 minutes 35 seconds and about 200 core-minutes (22.9 minutes for the rows and 7.5 for the faults), in a clone with no lock beside it, so the lock check did not run. The run time thus moves by up to a quarter from run to run, and the same code runs over the 30 minutes at times. A fourth, after the bias cell's third substrate tie, gave the same figures within 0.2% in 70 minutes 33 seconds (48.1 minutes for the rows and 16.0 for the faults, in a clone with no lock beside it). Its wake testbench took 2195 s over the five corners against 12.1 core-minutes before; run outside CI at tt, side by side on the same machine, it took 412 s on the commit before the tie and 395 s on the commit with it, so the machine ran slower that day and the tie did not slow the circuit. The bandwidth select must therefore bring its own cut, for example node sets for the ambient testbenches' operating points.
+About 4.5 s of each ambient run goes into every whole-chip operating point in gmin stepping, and 8 to 20 s into each sweep for the tracking level, most of it where the output clips. A second clean-clone run on the final commit, after only documents and the datasheet script had changed, gave the same figures in 28 minutes 25 seconds (20.1 minutes for the rows and 6.3 for the faults). A third, after a change to documents alone, gave the same figures and the same datasheet tables and plots in 32 minutes 35 seconds and about 200 core-minutes (22.9 minutes for the rows and 7.5 for the faults), in a clone with no lock beside it, so the lock check did not run. The run time thus moves by up to a quarter from run to run, and the same code runs over the 30 minutes at times.
+
+A fourth clean-clone run, after the bias cell's third substrate tie, gave the same figures within 0.2% in 70 minutes 33 seconds (48.1 minutes for the rows and 16.0 for the faults, in a clone with no lock beside it). All 324 trim runs printed `gmin_points = 0`. The five slowest testbenches, in core-minutes from the file times of the run's folders:
+
+| Testbench | Core-minutes |
+|---|---|
+| alc_residual_5ua (24 mismatch runs) | 44.7 |
+| trim (324 runs) | 40.9 |
+| alc_residual (four levels at five corners) | 37.2 |
+| wake | 36.6 |
+| loop | 25.0 |
+
+The wake testbench took three times its 12.1 core-minutes of the ambient-loop run. Run outside CI at tt, side by side on the same machine, it took 412 s on the commit before the tie and 395 s on the commit with it, so the machine ran slower that day and the tie did not slow the circuit. The bandwidth select must therefore bring its own cut, for example node sets for the ambient testbenches' operating points.
 
